@@ -1,0 +1,47 @@
+# kilna build and checks
+
+BENCHES := sp noise cmrr power tran startup stb p1db
+CORNERS := tt ss_hot ss_cold ff_cold
+VENV := .venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all table test pytest signoff corners nfmin venv clean
+
+all: table
+
+$(VENV)/.done: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet numpy scikit-rf pytest matplotlib
+	$(VENV)/bin/pip install --quiet --no-deps -e .
+	touch $@
+
+venv: $(VENV)/.done
+
+# run every bench at typical and print the table
+table: venv
+	@for bench in $(BENCHES); do signoff sim signoff/kilna.toml $$bench --corner tt || exit 1; done
+
+# measurement tests, then sign-off of every configuration
+test: pytest signoff
+
+pytest: venv
+	$(VENV)/bin/python -m pytest -q tests
+
+signoff: venv
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|signoff/corners.toml) continue;; esac; \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# every bench at every corner, outside CI
+corners: venv
+	@for corner in $(CORNERS); do for bench in $(BENCHES); do \
+	  signoff sim signoff/kilna.toml $$bench --corner $$corner || exit 1; done; done
+
+# input device characterisation
+nfmin: venv
+	signoff sim signoff/kilna.toml nfmin --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,17 @@
+"""Signoff post of the cmrr bench: |Ssd21| over |Ssc21| at 1 GHz from $SIGNOFF_DIR/cmrr.txt."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
+
+from kilna import pick, post, sparams, sweep  # noqa: E402
+
+
+def measure(folder):
+    frequency, vectors = sweep.read(folder / "cmrr.txt", sparams.NAMES)
+    mixed = sparams.mixed_mode(sparams.network(frequency, vectors))
+    return {"ratio_db": pick.at(frequency, sparams.ratio_db(mixed), 1e9)}
+
+
+post.run(measure)

@@ -1,0 +1,49 @@
+kilna start-up from a supply ramp
+.include benches/kilna_opened.inc
+
+* supply ramps in 1 us with EN low; EN rises at 2 us
+VDD vdd 0 pwl(0 0 1u {vdd})
+VCORE vdd vddcore 0
+IREF vdd iref 50u
+VEN en 0 pwl(0 0 2u 0 2.002u {vdd})
+
+* terminations
+RSP srcp 0 50
+RSN srcn 0 50
+CBP srcp inp 50p
+CBN srcn inn 50p
+CBO out load 1n
+RL load 0 50
+
+Xdut vdd 0 inp inn out en iref vddcore vcmfb vcmfb fbp fbn kilna_opened
+VFBP fbp inp 0
+VFBN fbn inn 0
+.save v(xdut.o1p) v(xdut.o1n) v(xdut.vcm_ref) i(VCORE) v(en)
+
+.control
+set num_threads=1
+tran 2n 15u 0 5n
+
+* common-mode error and core current error
+let cm_error = abs((v(xdut.o1p) + v(xdut.o1n))/2 - v(xdut.vcm_ref))
+meas tran icore_final avg i(VCORE) from=14u to=15u
+let i_error = abs(i(VCORE)/icore_final - 1)
+meas tran t_cm when cm_error=0.02 cross=last
+meas tran t_i when i_error=0.02 cross=last
+meas tran cm_end find cm_error at=15u
+meas tran i_end find i_error at=15u
+let t_last = t_cm
+if t_i > t_cm
+  let t_last = t_i
+end
+
+* a run that ends outside either band has not settled
+if cm_end > 0.02 or i_end > 0.02
+  let t_last = 1
+end
+let settle_us = (t_last - 2u)*1e6
+let core_ma = icore_final*1e3
+echo "core_ma = $&core_ma"
+echo "settle_us = $&settle_us"
+.endc
+.end

@@ -1,0 +1,110 @@
+* kilna bias bank
+.subckt kilna_bias VDD VSS EN IREF vb_in vcm_ref vb_cmfb vb_diso vb_tail vb_sfg vb_sink en_i
+
+* enable buffer
+XMinv1n en_b EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMinv1p en_b EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* six clamp gates and the second inverter, about 20 fF
+XMinv2n en_i en_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMinv2p en_i en_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* three switches here plus the CMFB pull-up and the wire, under 0.1 pF
+
+* reference and its copy into the PMOS master
+XMref ref_drain IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+* 3 uA/um at l=2 keeps IREF near 0.8 V
+XRref IREF ref_drain VSS sky130_fd_pr__res_high_po w=1.41 l=20.49
+* 5 kohm drops the reference drain to about 0.55 V, the middle of the copy's drain range
+XMcopy copy_drain IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+* 1:1, 50 uA into the master
+XMcut mirror_gate en_i copy_drain VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* opens the master leg when disabled, 16 to 35 mV of drop when on
+XMmaster master_drain mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
+* 2.5 uA per 2 um finger, the unit of every PMOS source below
+XRmaster master_drain mirror_gate VSS sky130_fd_pr__res_high_po w=1.41 l=24.83
+* 6 kohm lowers the master's Vsd by 0.3 V toward the sources' working range
+XMhold mirror_gate en_i VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pulls the 3 pF gate net to VDD in tens of ns
+
+* PMOS sources, 2.5 uA a finger
+XMsource_in vb_in mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=84 l=1 nf=42 ad=12.18 as=12.76 pd=96.18 ps=100.76
+* 42 fingers, 105 uA
+XMsource_cmfb vb_cmfb mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+* 10 fingers, 25 uA
+XMsource_tail vb_tail mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
+* 24 fingers, 60 uA
+XMsource_sink vb_sink mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=1 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+* 30 fingers, 75 uA
+XMsource_diso vb_diso mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+* 12 fingers, 30 uA
+XMsource_sfg vb_sfg mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=62 l=1 nf=31 ad=9.28 as=9.28 pd=73.28 ps=73.28
+* 31 fingers, not 30: vb_sfg sits 0.2 V under VDD at ss, where a source loses 7%
+
+* replicas of the user devices
+XMreplica_in vb_in vb_in VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* 1/40 of the input NMOS (w=240 nf=120), same 2 um fingers
+XMreplica_cmfb vb_cmfb vb_cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* half the CMFB tail
+XMreplica_diso vb_diso vb_diso diso_source VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* 1/40 of a second-stage pair device (w=48 nf=24)
+XRdiso diso_source VSS VSS sky130_fd_pr__res_high_po w=1.41 l=42.18
+* 10 kohm puts the tail node at 0.3 V
+XMreplica_sfg vb_sfg vb_sfg sfg_source VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 1/40 of the follower (w=120 nf=60)
+XRsfg sfg_source VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.83
+* 6 kohm puts OUT at 0.45 V
+
+* tail and sink replicas, stacked
+* An l=0.5 device loses about 8% of its current between a diode's drain level
+* and the 0.3 to 0.45 V where the tail and sink work. Each replica therefore
+* sits under a copy of the device stacked on its user (the pair, the follower),
+* which holds its drain at the user's level. Resize these copies with those blocks.
+XMcascode_tail vb_tail vb_diso tail_drain VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=2.98 ps=5.96
+* 1/40 of both pair devices
+XMreplica_tail tail_drain vb_tail VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* 1/40 of the second-stage tail
+XMcascode_sink vb_sink vb_sfg sink_drain VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 1/40 of the follower
+XMreplica_sink sink_drain vb_sink VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* 1/40 of the follower sink
+
+* clamps to VSS when disabled
+XMclamp_in vb_in en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMclamp_cmfb vb_cmfb en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMclamp_tail vb_tail en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMclamp_sink vb_sink en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMclamp_diso vb_diso en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMclamp_sfg vb_sfg en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum size, the sources are already off when these close
+
+* vcm_ref divider, 8 of 17 equal segments
+XRtop1 VDD top1 VSS sky130_fd_pr__res_high_po w=1.41 l=37
+XRtop2 top1 top2 VSS sky130_fd_pr__res_high_po w=1.41 l=37
+XRtop3 top2 top3 VSS sky130_fd_pr__res_high_po w=1.41 l=37
+XRtop4 top3 top4 VSS sky130_fd_pr__res_high_po w=1.41 l=37
+XRtop5 top4 top5 VSS sky130_fd_pr__res_high_po w=1.41 l=37
+XRtop6 top5 top6 VSS sky130_fd_pr__res_high_po w=1.41 l=37
+XRtop7 top6 top7 VSS sky130_fd_pr__res_high_po w=1.41 l=37
+XRtop8 top7 top8 VSS sky130_fd_pr__res_high_po w=1.41 l=37
+XRtop9 top8 vcm_ref VSS sky130_fd_pr__res_high_po w=1.41 l=37
+XRbottom1 vcm_ref bottom1 VSS sky130_fd_pr__res_high_po w=1.41 l=37
+XRbottom2 bottom1 bottom2 VSS sky130_fd_pr__res_high_po w=1.41 l=37
+XRbottom3 bottom2 bottom3 VSS sky130_fd_pr__res_high_po w=1.41 l=37
+XRbottom4 bottom3 bottom4 VSS sky130_fd_pr__res_high_po w=1.41 l=37
+XRbottom5 bottom4 bottom5 VSS sky130_fd_pr__res_high_po w=1.41 l=37
+XRbottom6 bottom5 bottom6 VSS sky130_fd_pr__res_high_po w=1.41 l=37
+XRbottom7 bottom6 bottom7 VSS sky130_fd_pr__res_high_po w=1.41 l=37
+XRbottom8 bottom7 divider_foot VSS sky130_fd_pr__res_high_po w=1.41 l=37
+* 8.8 kohm each, 150 kohm in all, 12 uA at 1.8 V
+XMdivider_cut divider_foot en_i VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* about 0.2 kohm on, 0.3% of the lower leg
+
+* wire loads, estimate
+Cw_in vb_in VSS 15f
+Cw_cm vcm_ref VSS 15f
+Cw_cmfb vb_cmfb VSS 15f
+Cw_diso vb_diso VSS 15f
+Cw_tail vb_tail VSS 15f
+Cw_sfg vb_sfg VSS 15f
+Cw_sink vb_sink VSS 15f
+Cw_en en_i VSS 15f
+.ends

@@ -1,0 +1,42 @@
+"""IEEE noise figure from ngspice's output noise with noiseless port resistors."""
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23  # J/K
+T0 = 290.0  # K, the IEEE standard source temperature
+
+
+def figure_db(density, gain, resistance):
+    """Noise figure in dB: F = 1 + density^2 / (4 k T0 resistance |gain|^2).
+
+    density: output noise in V/sqrt(Hz) (ngspice's onoise_spectrum), with the source resistor noiseless;
+    gain: complex voltage gain from the source EMF to the output; resistance: the source's, in ohm.
+    """
+    if resistance <= 0:
+        raise ValueError(f"a source resistance of {resistance} ohm")
+    added = np.abs(np.asarray(density)) ** 2
+    source = 4 * BOLTZMANN * T0 * resistance * np.abs(np.asarray(gain)) ** 2
+    with np.errstate(divide="ignore"):
+        return 10 * np.log10(1 + added / source)
+
+
+def parameters(conductance, susceptance, factor):
+    """Two-port noise parameters (Fmin, Rn, Gopt, Bopt) from F at four or more source admittances.
+
+    F Gs = Fmin Gs + Rn |Ys - Yopt|^2 is linear in (Fmin - 2 Rn Gopt, Rn, -2 Rn Bopt, Rn |Yopt|^2).
+    """
+    conductance, susceptance, factor = (np.asarray(value, dtype=float) for value in (conductance, susceptance, factor))
+    if conductance.size < 4 or not conductance.shape == susceptance.shape == factor.shape:
+        raise ValueError(f"noise parameters need four or more source admittances of one shape, got {conductance.size}")
+    if np.any(conductance <= 0):
+        raise ValueError("a source conductance that is not positive")
+    design = np.column_stack([conductance, conductance**2 + susceptance**2, susceptance, np.ones_like(conductance)])
+    (first, resistance, third, fourth), _, rank, _ = np.linalg.lstsq(design, factor * conductance, rcond=None)
+    if rank < 4 or resistance <= 0:
+        raise ValueError("the source admittances do not fix the noise parameters")
+    susceptance_opt = -third / (2 * resistance)
+    squared = fourth / resistance - susceptance_opt**2
+    if squared <= 0:
+        raise ValueError("the fit gives no positive optimum source conductance")
+    conductance_opt = np.sqrt(squared)
+    return first + 2 * resistance * conductance_opt, resistance, conductance_opt, susceptance_opt

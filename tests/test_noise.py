@@ -1,0 +1,74 @@
+import numpy as np
+import pytest
+
+from kilna import noise, sweep
+
+K, T0 = 1.380649e-23, 290.0
+
+
+def test_a_matched_attenuator_at_290_k_has_its_loss_for_noise_figure(simulate):
+    folder = simulate("attenuator")
+    frequency, noises = sweep.read(folder / "noise.txt", ["onoise_spectrum"], span=(0.4e9, 1.4e9))
+    gain_frequency, gains = sweep.read(folder / "gain.txt", ["gain"], span=(0.4e9, 1.4e9))
+    assert np.array_equal(frequency, gain_frequency)
+    figure = noise.figure_db(noises["onoise_spectrum"], gains["gain"], 50.0)
+    loss = -20 * np.log10(2 * np.abs(gains["gain"]))  # the EMF halves into the matched input
+    assert np.allclose(loss, 20 * np.log10(2), atol=1e-6)  # the pad's design: a voltage ratio of 2
+    assert np.allclose(figure, loss, atol=0.05, rtol=0)
+
+
+def test_source_noise_alone_doubles_the_noise():
+    gain = np.array([0.3 + 0.4j, -2.0, 10j])  # |H| = 0.5, 2, 10
+    density = np.sqrt(4 * K * T0 * 100.0) * np.abs(gain)
+    assert np.allclose(noise.figure_db(density, gain, 100.0), 3.0103, atol=1e-3, rtol=0)
+
+
+def test_nine_times_the_source_noise_is_10_db():
+    gain = np.array([0.3 + 0.4j])
+    density = 3 * np.sqrt(4 * K * T0 * 100.0) * abs(gain[0])
+    assert noise.figure_db(density, gain, 100.0)[0] == pytest.approx(10.0, abs=1e-3)
+    assert noise.figure_db(density, gain, 50.0)[0] == pytest.approx(10 * np.log10(19), abs=1e-3)  # Rs counts
+
+
+def test_no_added_noise_is_0_db():
+    assert noise.figure_db(np.zeros(2), np.ones(2), 100.0) == pytest.approx([0.0, 0.0])
+
+
+def test_a_source_resistance_of_zero_fails():
+    with pytest.raises(ValueError, match="source resistance of 0"):
+        noise.figure_db([1e-9], [1.0], 0)
+
+
+def factors(fmin, resistance, optimum, conductance, susceptance):
+    source = conductance + 1j * susceptance
+    return fmin + resistance / conductance * np.abs(source - optimum) ** 2
+
+
+def test_the_noise_parameters_come_back_from_four_admittances():
+    conductance = np.array([1e-3, 1e-3, 1e-3, 2e-3])
+    susceptance = np.array([0.0, 1e-3, -1e-3, 0.0])
+    factor = factors(1.05, 250.0, 4e-3 - 2e-3j, conductance, susceptance)
+    fmin, resistance, conductance_opt, susceptance_opt = noise.parameters(conductance, susceptance, factor)
+    assert fmin == pytest.approx(1.05, rel=1e-9)
+    assert resistance == pytest.approx(250.0, rel=1e-9)
+    assert conductance_opt == pytest.approx(4e-3, rel=1e-9)
+    assert susceptance_opt == pytest.approx(-2e-3, rel=1e-9)  # the sign of Bopt survives
+
+
+def test_the_fit_keeps_fmin_apart_from_rn():
+    conductance = np.array([2e-3, 2e-3, 2e-3, 4e-3])
+    susceptance = np.array([0.0, 2e-3, -2e-3, 0.0])
+    lower = noise.parameters(conductance, susceptance, factors(1.1, 100.0, 3e-3, conductance, susceptance))
+    doubled = noise.parameters(conductance, susceptance, factors(1.1, 200.0, 3e-3, conductance, susceptance))
+    assert lower[0] == pytest.approx(doubled[0], rel=1e-9)
+    assert doubled[1] == pytest.approx(2 * lower[1], rel=1e-9)
+
+
+def test_three_admittances_do_not_fix_the_noise_parameters():
+    with pytest.raises(ValueError, match="four or more"):
+        noise.parameters([1e-3, 1e-3, 2e-3], [0.0, 1e-3, 0.0], [1.2, 1.3, 1.25])
+
+
+def test_admittances_all_alike_fail():
+    with pytest.raises(ValueError, match="do not fix"):
+        noise.parameters([1e-3] * 4, [0.0] * 4, [1.2] * 4)
