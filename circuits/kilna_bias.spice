@@ -76,7 +76,7 @@ XMclamp_diso vb_diso en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.2
 XMclamp_sfg vb_sfg en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum size, the sources are already off when these close
 
-* vcm_ref divider, 8 of 17 equal segments
+* vcm_ref divider, half of VDD in 18 equal segments
 XRtop1 VDD top1 VSS sky130_fd_pr__res_high_po w=1.41 l=37
 XRtop2 top1 top2 VSS sky130_fd_pr__res_high_po w=1.41 l=37
 XRtop3 top2 top3 VSS sky130_fd_pr__res_high_po w=1.41 l=37
@@ -93,8 +93,9 @@ XRbottom4 bottom3 bottom4 VSS sky130_fd_pr__res_high_po w=1.41 l=37
 XRbottom5 bottom4 bottom5 VSS sky130_fd_pr__res_high_po w=1.41 l=37
 XRbottom6 bottom5 bottom6 VSS sky130_fd_pr__res_high_po w=1.41 l=37
 XRbottom7 bottom6 bottom7 VSS sky130_fd_pr__res_high_po w=1.41 l=37
-XRbottom8 bottom7 divider_foot VSS sky130_fd_pr__res_high_po w=1.41 l=37
-* 8.8 kohm each, 150 kohm in all, 12 uA at 1.8 V
+XRbottom8 bottom7 bottom8 VSS sky130_fd_pr__res_high_po w=1.41 l=37
+XRbottom9 bottom8 divider_foot VSS sky130_fd_pr__res_high_po w=1.41 l=37
+* 8.8 kohm each, 159 kohm in all, 11 uA at 1.8 V
 XMdivider_cut divider_foot en_i VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * about 0.2 kohm on, 0.3% of the lower leg
 

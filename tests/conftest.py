@@ -1,4 +1,4 @@
-"""Fixtures shared by the tests: ngspice runs of the decks in cases/, sweep files, and post script runs."""
+"""Shared test fixtures"""
 
 import os
 import shutil

@@ -1,6 +1,10 @@
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+from conftest import run_post
 from kilna import noise, sweep
 
 K, T0 = 1.380649e-23, 290.0
@@ -72,3 +76,40 @@ def test_three_admittances_do_not_fix_the_noise_parameters():
 def test_admittances_all_alike_fail():
     with pytest.raises(ValueError, match="do not fix"):
         noise.parameters([1e-3] * 4, [0.0] * 4, [1.2] * 4)
+
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_contributions_sum_each_instance_once(tmp_path):
+    total, shares = noise.contributions(CASES / "contributions.txt")
+    assert total == pytest.approx(1e-16)
+    assert shares == pytest.approx({"xdut.xpair.xmnp": 4e-17, "xdut.xpair.xmpp": 1e-17, "xdut.xfb.xrfp": 2.5e-17})
+
+
+def test_contributions_without_the_total_fail(tmp_path):
+    path = tmp_path / "contributions.txt"
+    path.write_text("".join(line for line in (CASES / "contributions.txt").open() if "onoise_spectrum" not in line))
+    with pytest.raises(ValueError, match="no onoise_spectrum"):
+        noise.contributions(path)
+
+
+def test_a_garbled_contribution_line_fails(tmp_path):
+    path = tmp_path / "contributions.txt"
+    path.write_text((CASES / "contributions.txt").read_text() + "onoise.m.xdut.xmnn = 1e-17 extra\n")
+    with pytest.raises(ValueError, match=":13: cannot read"):
+        noise.contributions(path)
+
+
+def test_the_contributions_script_lists_shares(tmp_path):
+    for label in ("400m", "1g", "1g4"):
+        shutil.copy(CASES / "contributions.txt", tmp_path / f"contributions_{label}.txt")
+    result = run_post("contributions", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "  40.0 %  xdut.xpair.xmnp" in result.stdout
+    assert "largest_share_1g_pct = 40" in result.stdout
+
+
+def test_the_contributions_script_fails_without_its_files(tmp_path):
+    result = run_post("contributions", tmp_path)
+    assert result.returncode != 0 and "contributions_400m.txt is missing" in result.stderr

@@ -1,4 +1,4 @@
-"""Signoff post of the cmrr bench: |Ssd21| over |Ssc21| at 1 GHz from $SIGNOFF_DIR/cmrr.txt."""
+"""cmrr bench post"""
 
 import sys
 from pathlib import Path

@@ -1,4 +1,4 @@
-"""Signoff post of the nfmin bench: NFmin against current density."""
+"""nfmin bench post"""
 
 import re
 import sys

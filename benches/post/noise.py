@@ -1,4 +1,4 @@
-"""Signoff post of the noise bench: noise figure over the band from $SIGNOFF_DIR/noise.txt and gain.txt."""
+"""noise bench post"""
 
 import sys
 from pathlib import Path

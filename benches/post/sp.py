@@ -1,4 +1,4 @@
-"""Signoff post of the sp bench: gain, input match, stability and CMRR from $SIGNOFF_DIR/sp.txt."""
+"""sp bench post"""
 
 import sys
 from pathlib import Path

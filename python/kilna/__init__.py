@@ -1,1 +1,1 @@
-"""Measurements of the kilna LNA from ngspice sweeps."""
+"""kilna measurements"""

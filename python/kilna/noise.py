@@ -1,4 +1,7 @@
-"""IEEE noise figure from ngspice's output noise with noiseless port resistors."""
+"""Noise figure and noise parameters"""
+
+import re
+from pathlib import Path
 
 import numpy as np
 
@@ -40,3 +43,32 @@ def parameters(conductance, susceptance, factor):
         raise ValueError("the fit gives no positive optimum source conductance")
     conductance_opt = np.sqrt(squared)
     return first + 2 * resistance * conductance_opt, resistance, conductance_opt, susceptance_opt
+
+
+CONTRIBUTION = re.compile(r"^onoise(?:\.m|_r)\.(\S+)\.(msky130_fd_pr__[np]fet_\w+|rbody|rhead) = (\S+)$")
+PART = re.compile(r"^(?:onoise[._]\S+|frequency|inoise_spectrum|onoise_spectrum|inoise_total|onoise_total) = \S+$")
+
+
+def contributions(path):
+    """Output noise power density by instance from ngspice's 'print all' after a one-point sqrnoise run."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    total, shares = None, {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.strip()
+        if not line:
+            continue
+        if not PART.match(line):
+            raise ValueError(f"{path}:{number}: cannot read {line!r}")
+        if line.startswith("onoise_spectrum ="):
+            total = float(line.split("=")[1])
+            continue
+        match = CONTRIBUTION.match(line)
+        if match:
+            shares[match[1]] = shares.get(match[1], 0.0) + float(match[3])
+    if total is None or total <= 0:
+        raise ValueError(f"{path} has no onoise_spectrum")
+    if not shares:
+        raise ValueError(f"{path} lists no device")
+    return total, shares

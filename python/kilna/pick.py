@@ -1,4 +1,4 @@
-"""Band selection, worst-value picks and single-frequency reads over a sweep."""
+"""Band picks"""
 
 import numpy as np
 

@@ -1,4 +1,4 @@
-"""What signoff's post scripts share: the bench's folder, the band, and how figures and faults are told."""
+"""Post script support"""
 
 import math
 import os

@@ -1,4 +1,4 @@
-"""Mixed-mode S-parameters of the amplifier: ports 1 = INP, 2 = INN, 3 = OUT, 50 ohm each."""
+"""Mixed-mode S-parameters"""
 
 from pathlib import Path
 

@@ -1,4 +1,4 @@
-"""Reads the tables that ngspice's wrdata writes with wr_singlescale and wr_vecnames set."""
+"""ngspice sweep reader"""
 
 import re
 from pathlib import Path
