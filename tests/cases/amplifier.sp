@@ -1,7 +1,5 @@
-* three-port stand-in for the amplifier: unequal input terminations, unequal gains from INP and INN,
-* a reverse path (Rf) and a roll-off (C3). Ports 1 = INP, 2 = INN, 3 = OUT, 50 ohm.
-* Writes sp.txt (0.1 to 10 GHz, as the sp bench), cmrr.txt (around 1 GHz, as the cmrr bench) and
-* short.txt (a sweep that stops at 5 GHz); tests/test_post.py and tests/test_sweep.py run it.
+three-port amplifier stand-in
+* unequal input terminations and gains, a reverse path (Rf) and a roll-off (C3)
 V1 inp 0 dc 0 ac 1 portnum 1 z0 50
 V2 inn 0 dc 0 ac 1 portnum 2 z0 50
 V3 out 0 dc 0 ac 1 portnum 3 z0 50
@@ -15,6 +13,7 @@ R3 mid out 50
 C3 out 0 1p
 Rf out inp 2k
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 sp lin 991 0.1e9 10e9

@@ -1,7 +1,5 @@
-* minimum-loss pad from a 100 ohm differential source to a 50 ohm single-ended load: series 70.71 ohm,
-* shunt 70.71 ohm, loss (sqrt(2) + 1)^2 = 7.6555 dB. The floating source EMF (between sp and sn) drives
-* INP and INN through two noiseless 50 ohm resistors; INN is the pad's ground side. At 290 K.
-* Writes noise.txt and gain.txt as the noise bench does; tests/test_post.py runs benches/post/noise.py on them.
+minimum-loss pad, 100 ohm differential to 50 ohm
+* series and shunt 70.71 ohm, loss (sqrt(2) + 1)^2 = 7.6555 dB; INN is the pad's ground side
 V1 sp sn dc 0 ac 1
 Rsp sp inp 50 noisy=0
 Rsn sn inn 50 noisy=0
@@ -11,6 +9,7 @@ Rsh out 0 70.71067812
 Rl out 0 50 noisy=0
 .temp 16.85
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 noise v(out) V1 lin 11 0.4e9 1.4e9

@@ -1,10 +1,11 @@
-* non-reciprocal two-port: 100 ohm and 200 ohm to ground, 10 mS forward and 2 mS reverse transconductance
-* Port 1 at a, port 2 at b. Writes two_port.txt; tests/test_sparams.py runs it with two_port_swapped.sp.
+non-reciprocal two-port
+* 100 ohm and 200 ohm to ground, 10 mS forward and 2 mS reverse
 .include two_port.cir
 V1 a 0 dc 0 ac 1 portnum 1 z0 50
 V2 b 0 dc 0 ac 1 portnum 2 z0 50
 X1 a b network
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 sp lin 3 0.5e9 1.5e9
