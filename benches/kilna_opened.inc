@@ -1,6 +1,6 @@
 * kilna with its loops brought out
 * The wiring follows circuits/kilna.spice and circuits/kilna_core.spice
-* block for block, with the core's supply on its own pin (VDDCORE), the
+* block for block (tests/test_opened.py holds them equal), with the core's supply on its own pin (VDDCORE), the
 * CMFB output split from the loads' feed (vcmfb_out, vcmfb_in) and each
 * feedback network split from its input node (fbp_out, fbn_out).
 .include circuits/kilna_bias.spice
