@@ -76,7 +76,7 @@ You need the sign-off command `signoff` on your path (version 1.6c or later), ng
 | `make corners` | Runs every bench at every corner, outside CI. |
 | `make nfmin` | Runs the input-device characterisation below. |
 
-The measurement code is the Python package in python/kilna, built on numpy and scikit-rf from PyPI. The benches call it as post scripts: benches/post/sp.py converts the three single-ended ports to the mixed-mode two-port, benches/post/noise.py takes the IEEE noise figure with noiseless port resistors at 290 K, and benches/post/contributions.py lists the largest noise contributors at 0.4, 1 and 1.4 GHz.
+The measurement code is the Python package in python/kilna, built on numpy and scikit-rf from PyPI. The benches call it as post scripts: benches/post/sp.py converts the three single-ended ports to the mixed-mode two-port, benches/post/noise.py takes the IEEE noise figure with noiseless port resistors at 290 K, benches/post/contributions.py lists the largest noise contributors at 0.4, 1 and 1.4 GHz, and benches/post/stb.py takes each loop's return ratio from the stb bench's double injection (Tian's method) with its phase margin and least abs(1 + T).
 
 ## Design notes
 
