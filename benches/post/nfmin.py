@@ -11,7 +11,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
 from kilna import noise, post, sweep  # noqa: E402
 
 WIDTH = 20.0  # um, the bench's device
-
 WINDOW = 0.1  # dB above the least NFmin
 LINE = re.compile(r"point (\S+) (\S+) ([0-3]) (\S+) (\S+)$")
 
