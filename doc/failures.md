@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while sizing, with its cause and the fix that went in.
+Each entry is a failure met while sizing, with its cause and the fix that went in. The figures come from schematic simulations at tt unless a corner is named: block benches and exploration decks run with `signoff sim` while sizing, which were not kept in the project, and the final figures from `signoff run signoff/kilna.toml`.
 
 ## Input stage matched at 148 ohm a side
 The first cut (NMOS 40 um, PMOS 100 um, both at l = 0.15) gave a differential input resistance of 297 ohm and Sdd11 of -5.3 dB at 1.4 GHz. The devices ran in strong inversion (gm/Id near 4), so gm was 33 mS a side, and at l = 0.15 their output resistance in parallel was 280 ohm, not the 440 ohm of the plan. Both terms of Rin = (RF + RL)/(1 + gm RL) were wrong. The fix was wider devices at a lower current density (NMOS 240 um, PMOS 320 um) and l = 0.18 on the PMOS for output resistance, which gives about 60 mS a side and Sdd11 of -13.5 dB.
