@@ -23,14 +23,12 @@ def measure(folder):
     frequency, common = ratio(folder, "cmfb")
     unity, margin = loop.phase_margin(frequency, common)
     figures = {"cmfb_pm_deg": margin, "cmfb_ugf_mhz": unity / 1e6, "cmfb_dc_gain": abs(common[0])}
-    for name in ("dm", "cm", "open"):
+    for name, figure in (("dm", "fb_dm_margin"), ("cm", "fb_cm_margin"), ("open", "fb_open_cm_margin")):
         frequency, shunt = ratio(folder, name)
-        figures[f"fb_{name}_margin"] = loop.modulus_margin(frequency, shunt, *SPAN)
+        figures[figure] = loop.modulus_margin(frequency, shunt, *SPAN)
         if name == "dm":
             figures["fb_loop_gain_100m"] = abs(pick.at(frequency, shunt, 1e8, tolerance=0.01))
     figures["fb_modulus_margin"] = min(figures["fb_dm_margin"], figures["fb_cm_margin"])
-    figures["fb_open_cm_margin"] = figures.pop("fb_open_margin")
     return figures
-
 
 post.run(measure)
