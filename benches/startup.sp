@@ -1,5 +1,5 @@
 kilna start-up from a supply ramp
-.include benches/kilna_opened.inc
+.include circuits/kilna.spice
 
 * supply ramps in 1 us with EN low; EN rises at 2 us
 VDD vdd 0 pwl(0 0 1u {vdd})
@@ -18,9 +18,7 @@ CBN srcn inn 50p
 CBO out load 1n
 RL load 0 50
 
-Xdut vdd 0 inp inn out en iref vddcore vcmfb vcmfb fbp fbn kilna_opened
-VFBP fbp inp 0
-VFBN fbn inn 0
+Xdut vdd 0 inp inn out en iref vddcore inp inn vcmfb vcmfb kilna_split
 .save v(xdut.o1p) v(xdut.o1n) v(xdut.vcm_ref) i(VCORE) v(en)
 
 .control

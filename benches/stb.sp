@@ -1,5 +1,5 @@
 kilna loop gains by double injection
-.include benches/kilna_opened.inc
+.include circuits/kilna.spice
 
 * supply, reference and enable
 VDD vdd 0 {vdd}
@@ -17,7 +17,7 @@ CBN srcn inn 50p
 CBO out load 1n
 RL load 0 50
 
-Xdut vdd 0 inp inn out en iref vdd vcmfb_out vcmfb_in fbp fbn kilna_opened
+Xdut vdd 0 inp inn out en iref vdd fbp fbn vcmfb_in vcmfb_out kilna_split
 
 * CMFB probe: the amplifier output drives, the loads' feed is the loop input
 VIC vcmfb_in vcmfb_out dc 0 ac 0

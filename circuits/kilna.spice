@@ -4,9 +4,10 @@
 .include kilna_diso.spice
 .include kilna_sf.spice
 
-.subckt kilna VDD VSS INP INN OUT EN IREF
+* every block, with the core's supply and its two loops on pins of their own
+.subckt kilna_split VDD VSS INP INN OUT EN IREF VDDCORE INP_FB INN_FB vcmfb vcmfb_drive
 Xbias VDD VSS EN IREF vb_in vcm_ref vb_cmfb vb_diso vb_tail vb_sfg vb_sink en_i kilna_bias
-Xcore VDD VSS INP INN o1p o1n vb_in vcm_ref vb_cmfb en_i kilna_core
+Xcore VDDCORE VSS INP INN INP_FB INN_FB o1p o1n vb_in vcm_ref vb_cmfb en_i vcmfb vcmfb_drive kilna_core
 Xdiso VDD VSS o1p o1n o2 vb_diso vb_tail kilna_diso
 Xsf VDD VSS o2 OUT vb_sfg vb_sink kilna_sf
 
@@ -19,4 +20,9 @@ Cwin vb_in VSS 20f
 Cwcm vcm_ref VSS 10f
 Cwcf vb_cmfb VSS 10f
 Cwen en_i VSS 10f
+.ends
+
+* the product: loops closed, one supply
+.subckt kilna VDD VSS INP INN OUT EN IREF
+Xamp VDD VSS INP INN OUT EN IREF VDD INP INN vcmfb vcmfb kilna_split
 .ends

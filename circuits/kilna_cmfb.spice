@@ -18,8 +18,4 @@ XMlo vcmfb dia VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd
 
 * power-down pull-up, turns the loads off
 XMoff vcmfb en_i VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wiring, estimate
-Cwcm cm VSS 10f
-Cwfb vcmfb VSS 20f
 .ends

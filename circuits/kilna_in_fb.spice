@@ -10,8 +10,4 @@ XCfp INP fbp sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 * negative side
 XRfn o1n fbn VSS sky130_fd_pr__res_high_po w=1.41 l=2.12
 XCfn INN fbn sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
-
-* MIM bottom plates, estimate
-Cbfp fbp VSS 100f
-Cbfn fbn VSS 100f
 .ends

@@ -19,14 +19,4 @@ XMpn o1n gpn VDD VDD sky130_fd_pr__pfet_01v8 w=320 l=0.18 nf=160 ad=46.4 as=46.9
 XCcn INN gpn sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XRpn gpn vcmfb VSS sky130_fd_pr__res_high_po w=1.41 l=11.16
 XRbn INN vb_in VSS sky130_fd_pr__res_high_po w=1.41 l=19.2
-
-* MIM bottom plates, estimate
-Cbpp gpp VSS 125f
-Cbpn gpn VSS 125f
-
-* wiring, estimate
-Cwip INP VSS 20f
-Cwin INN VSS 20f
-Cwop o1p VSS 20f
-Cwon o1n VSS 20f
 .ends
