@@ -22,5 +22,20 @@ set wr_singlescale
 set wr_vecnames
 sp lin 3 0.9e9 1.1e9 0
 wrdata cmrr.txt s_1_1 s_1_2 s_1_3 s_2_1 s_2_2 s_2_3 s_3_1 s_3_2 s_3_3
+
+* pin voltages with a differential, then a common-mode drive
+alter VP3 acmag = 0
+alter VP2 acmag = -1
+ac lin 3 0.9e9 1.1e9
+let pin_p = v(inp)
+let pin_n = v(inn)
+let output = v(out)
+wrdata differential.txt pin_p pin_n output
+alter VP2 acmag = 1
+ac lin 3 0.9e9 1.1e9
+let pin_p = v(inp)
+let pin_n = v(inn)
+let output = v(out)
+wrdata common.txt pin_p pin_n output
 .endc
 .end

@@ -18,36 +18,38 @@ XMcopy copy_drain IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=
 * 1:1, 50 uA into the master
 XMcut mirror_gate en_i copy_drain VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * opens the master leg when disabled, 16 to 35 mV of drop when on
-XMmaster master_drain mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
-* 2.5 uA per 2 um finger, the unit of every PMOS source below
+XMmaster master_drain mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+* 2.5 uA per 4 um finger, the unit of every PMOS source below
+* Fingers of 4 um hold Vdsat near 0.12 V at ss_cold, so the vb_sfg source, 0.2 V
+* under VDD there, stays 70 mV out of triode without a trim finger.
 XRmaster master_drain mirror_gate VSS sky130_fd_pr__res_high_po w=1.41 l=24.83
 * 6 kohm lowers the master's Vsd by 0.3 V toward the sources' working range
 XMhold mirror_gate en_i VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* pulls the 3 pF gate net to VDD in tens of ns
+* pulls the 6 pF gate net to VDD in tens of ns
 
 * PMOS sources, 2.5 uA a finger
-XMsource_in vb_in mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=84 l=1 nf=42 ad=12.18 as=12.76 pd=96.18 ps=100.76
+XMsource_in vb_in mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=168 l=1 nf=42 ad=24.36 as=25.52 pd=180.18 ps=188.76
 * 42 fingers, 105 uA
-XMsource_cmfb vb_cmfb mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+XMsource_cmfb vb_cmfb mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 * 10 fingers, 25 uA
-XMsource_tail vb_tail mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
+XMsource_tail vb_tail mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=1 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
 * 24 fingers, 60 uA
-XMsource_sink vb_sink mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=1 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+XMsource_sink vb_sink mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=1 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.28
 * 30 fingers, 75 uA
-XMsource_diso vb_diso mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+XMsource_diso vb_diso mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 * 12 fingers, 30 uA
-XMsource_sfg vb_sfg mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=62 l=1 nf=31 ad=9.28 as=9.28 pd=73.28 ps=73.28
-* 31 fingers, not 30: vb_sfg sits 0.2 V under VDD at ss, where a source loses 7%
+XMsource_sfg vb_sfg mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=1 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.28
+* 30 fingers, 75 uA
 
 * replicas of the user devices
 XMreplica_in vb_in vb_in VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
 * 1/40 of the input NMOS (w=240 nf=120), same 2 um fingers
-XMreplica_cmfb vb_cmfb vb_cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMreplica_cmfb vb_cmfb vb_cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 * half the CMFB tail
 XMreplica_diso vb_diso vb_diso diso_source VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 * 1/40 of a second-stage pair device (w=48 nf=24)
-XRdiso diso_source VSS VSS sky130_fd_pr__res_high_po w=1.41 l=42.18
-* 10 kohm puts the tail node at 0.3 V
+XRdiso diso_source VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.03
+* 12.5 kohm puts the tail node at 0.36 V, 0.31 V with low resistors
 XMreplica_sfg vb_sfg vb_sfg sfg_source VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * 1/40 of the follower (w=120 nf=60)
 XRsfg sfg_source VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.83
@@ -60,7 +62,7 @@ XRsfg sfg_source VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.83
 * which holds its drain at the user's level. Resize these copies with those blocks.
 XMcascode_tail vb_tail vb_diso tail_drain VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=2.98 ps=5.96
 * 1/40 of both pair devices
-XMreplica_tail tail_drain vb_tail VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMreplica_tail tail_drain vb_tail VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
 * 1/40 of the second-stage tail
 XMcascode_sink vb_sink vb_sfg sink_drain VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * 1/40 of the follower
@@ -76,7 +78,9 @@ XMclamp_diso vb_diso en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.2
 XMclamp_sfg vb_sfg en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum size, the sources are already off when these close
 
-* vcm_ref divider, half of VDD in 18 equal segments
+* vcm_ref divider, 5/9 of VDD in 18 equal segments
+* The level sits above half of VDD to keep the CMFB tail out of triode at
+* ss_cold. The first stage's PMOS devices still have 0.45 V over Vdsat there.
 XRtop1 VDD top1 VSS sky130_fd_pr__res_high_po w=1.41 l=37
 XRtop2 top1 top2 VSS sky130_fd_pr__res_high_po w=1.41 l=37
 XRtop3 top2 top3 VSS sky130_fd_pr__res_high_po w=1.41 l=37
@@ -84,9 +88,9 @@ XRtop4 top3 top4 VSS sky130_fd_pr__res_high_po w=1.41 l=37
 XRtop5 top4 top5 VSS sky130_fd_pr__res_high_po w=1.41 l=37
 XRtop6 top5 top6 VSS sky130_fd_pr__res_high_po w=1.41 l=37
 XRtop7 top6 top7 VSS sky130_fd_pr__res_high_po w=1.41 l=37
-XRtop8 top7 top8 VSS sky130_fd_pr__res_high_po w=1.41 l=37
-XRtop9 top8 vcm_ref VSS sky130_fd_pr__res_high_po w=1.41 l=37
-XRbottom1 vcm_ref bottom1 VSS sky130_fd_pr__res_high_po w=1.41 l=37
+XRtop8 top7 vcm_ref VSS sky130_fd_pr__res_high_po w=1.41 l=37
+XRbottom0 vcm_ref bottom0 VSS sky130_fd_pr__res_high_po w=1.41 l=37
+XRbottom1 bottom0 bottom1 VSS sky130_fd_pr__res_high_po w=1.41 l=37
 XRbottom2 bottom1 bottom2 VSS sky130_fd_pr__res_high_po w=1.41 l=37
 XRbottom3 bottom2 bottom3 VSS sky130_fd_pr__res_high_po w=1.41 l=37
 XRbottom4 bottom3 bottom4 VSS sky130_fd_pr__res_high_po w=1.41 l=37

@@ -21,7 +21,8 @@ XM2 o2 gn tail VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=24 ad=6.96 as=7.54 pd=
 
 * tail
 * 40 times the 60 uA reference diode in kilna_bias
-XMtail tail vb_tail VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=80 ad=23.2 as=23.78 pd=183.2 ps=187.78
+* 10 uA/um for 0.21 V of Vdsat at ss_hot, under the tail node's 0.31 V
+XMtail tail vb_tail VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=120 ad=34.8 as=35.38 pd=274.8 ps=279.38
 
 * mirror load
 * 9 uA/um keeps the pair saturated at ss_cold, gm near 9 mS

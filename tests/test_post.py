@@ -57,13 +57,34 @@ def test_sp_fails_on_a_sweep_that_stops_at_5_ghz(simulate, tmp_path):
 
 
 def test_cmrr_prints_the_ratio_at_1_ghz(simulate, tmp_path):
-    folder = folder_with(tmp_path, simulate("amplifier"), "cmrr.txt")
+    folder = folder_with(tmp_path, simulate("amplifier"), "cmrr.txt", "differential.txt", "common.txt")
     found = figures(run_post("cmrr", folder))
     frequency, _, ssd21, ssc21, _, _ = by_hand(folder / "cmrr.txt")
     assert frequency[1] == pytest.approx(1e9)
-    assert list(found) == ["ratio_db"]
+    assert list(found) == ["ratio_db", "voltage_ratio_db"]
     assert found["ratio_db"] == pytest.approx(20 * np.log10(abs(ssd21[1] / ssc21[1])), abs=1e-6)
     assert 15 < found["ratio_db"] < 25  # the case's 4 and -3.6 from INP and INN: about 19 dB less its loading
+    differential, common = table(folder / "differential.txt"), table(folder / "common.txt")
+    gain_dm = differential["output"][1] / (differential["pin_p"][1] - differential["pin_n"][1])
+    gain_cm = common["output"][1] / ((common["pin_p"][1] + common["pin_n"][1]) / 2)
+    assert found["voltage_ratio_db"] == pytest.approx(20 * np.log10(abs(gain_dm / gain_cm)), abs=1e-6)
+
+
+def test_cmrr_voltage_ratio_of_known_gains(simulate, tmp_path):
+    # vout = (4 vinp - 3.6 vinn)/2: differential gain 1.9, common-mode gain 0.2. Dropping either /2 of the
+    # definition moves the figure by 6 dB, and a swapped sign takes the differential gain to 0.2.
+    folder = folder_with(tmp_path, simulate("common_mode"), "cmrr.txt", "differential.txt", "common.txt")
+    found = figures(run_post("cmrr", folder))
+    assert found["voltage_ratio_db"] == pytest.approx(20 * np.log10(9.5), abs=1e-4)
+    # Both input modes are matched here, so the references alone part the two figures.
+    assert found["ratio_db"] - found["voltage_ratio_db"] == pytest.approx(20 * np.log10(2), abs=1e-4)
+
+
+def test_cmrr_fails_without_the_common_mode_drive(simulate, tmp_path):
+    folder = folder_with(tmp_path, simulate("common_mode"), "cmrr.txt", "differential.txt")
+    result = run_post("cmrr", folder)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "common.txt" in result.stderr
 
 
 def test_noise_of_a_matched_pad_from_100_ohm_differential_is_its_loss(simulate, tmp_path):

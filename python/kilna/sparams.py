@@ -82,6 +82,17 @@ def ratio_db(mixed):
         return db(ssd21(mixed)) - db(ssc21(mixed))
 
 
+def voltage_ratio_db(differential, common):
+    """Differential over common-mode voltage gain in dB, each from its own drive.
+
+    Each drive is (vinp, vinn, vout) at the pins: vout/(vinp - vinn) under the differential drive
+    over vout/((vinp + vinn)/2) under the common-mode one.
+    """
+    (dm_p, dm_n, dm_out), (cm_p, cm_n, cm_out) = ([np.asarray(v) for v in drive] for drive in (differential, common))
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return db(dm_out / (dm_p - dm_n)) - db(cm_out / ((cm_p + cm_n) / 2))
+
+
 def write_touchstone(two, path):
     """Touchstone 2.0, for its two reference impedances (100 and 50 ohm); ports marked single-ended, as 2.0 files take."""
     path = Path(path)

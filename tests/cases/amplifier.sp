@@ -20,6 +20,20 @@ sp lin 991 0.1e9 10e9
 wrdata sp.txt s_1_1 s_1_2 s_1_3 s_2_1 s_2_2 s_2_3 s_3_1 s_3_2 s_3_3
 sp lin 3 0.9e9 1.1e9
 wrdata cmrr.txt s_1_1 s_1_2 s_1_3 s_2_1 s_2_2 s_2_3 s_3_1 s_3_2 s_3_3
+alter V3 acmag = 0
+alter V2 acmag = -1
+ac lin 3 0.9e9 1.1e9
+let pin_p = v(inp)
+let pin_n = v(inn)
+let output = v(out)
+wrdata differential.txt pin_p pin_n output
+alter V2 acmag = 1
+ac lin 3 0.9e9 1.1e9
+let pin_p = v(inp)
+let pin_n = v(inn)
+let output = v(out)
+wrdata common.txt pin_p pin_n output
+alter V3 acmag = 1
 sp lin 491 0.1e9 5e9
 wrdata short.txt s_1_1 s_1_2 s_1_3 s_2_1 s_2_2 s_2_3 s_3_1 s_3_2 s_3_3
 .endc

@@ -1,0 +1,73 @@
+"""Saturation headroom"""
+
+import math
+from pathlib import Path
+
+# Devices left out of the headroom row, by path under the amplifier
+EXCLUDED = {
+    # enable inverters, logic levels
+    "xbias.xminv1n": "enable inverter",
+    "xbias.xminv1p": "enable inverter",
+    "xbias.xminv2n": "enable inverter",
+    "xbias.xminv2p": "enable inverter",
+
+    # switches, in triode when on and off when enabled
+    "xbias.xmcut": "switch, in triode when on",
+    "xbias.xmhold": "pull-up, off when enabled",
+    "xbias.xmdivider_cut": "switch, in triode when on",
+    "xbias.xmclamp_in": "clamp, off when enabled",
+    "xbias.xmclamp_cmfb": "clamp, off when enabled",
+    "xbias.xmclamp_tail": "clamp, off when enabled",
+    "xbias.xmclamp_sink": "clamp, off when enabled",
+    "xbias.xmclamp_diso": "clamp, off when enabled",
+    "xbias.xmclamp_sfg": "clamp, off when enabled",
+    "xcore.xcmfb.xmoff": "pull-up, off when enabled",
+
+    # diodes, Vds equals Vgs
+    "xbias.xmreplica_in": "diode",
+    "xbias.xmreplica_cmfb": "diode",
+    "xbias.xmreplica_diso": "diode",
+    "xbias.xmreplica_sfg": "diode",
+    "xcore.xcmfb.xmld": "diode",
+    "xdiso.xm3": "diode",
+}
+
+
+class HeadroomError(ValueError):
+    """A device table that is missing, malformed, or short of a device."""
+
+
+def read(path):
+    """{device: (vds, vdsat)} of the headroom bench's table, in the device's own polarity (a PMOS reads Vsd)."""
+    path = Path(path)
+    if not path.is_file():
+        raise HeadroomError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != ["device", "vds", "vdsat"]:
+        raise HeadroomError(f"{path}: the header is not 'device vds vdsat'")
+    devices = {}
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != 3:
+            raise HeadroomError(f"{path} line {number}: {len(fields)} fields, not a device and two voltages")
+        name, *values = fields
+        try:
+            vds, vdsat = (float(value) for value in values)
+        except ValueError:
+            raise HeadroomError(f"{path} line {number}: {name} has {' '.join(values)}, not two numbers") from None
+        if not (math.isfinite(vds) and math.isfinite(vdsat)):
+            raise HeadroomError(f"{path} line {number}: {name} has {vds} and {vdsat}, not finite voltages")
+        if name in devices:
+            raise HeadroomError(f"{path} line {number}: {name} is listed twice")
+        devices[name] = (vds, vdsat)
+    return devices
+
+
+def margins(devices, excluded=EXCLUDED):
+    """{device: Vds - |Vdsat| in V} over the devices that are not excluded."""
+    stale = sorted(set(excluded) - set(devices))
+    if stale:
+        raise HeadroomError(f"excluded but not in the table: {', '.join(stale)}")
+    kept = {name: vds - abs(vdsat) for name, (vds, vdsat) in devices.items() if name not in excluded}
+    if not kept:
+        raise HeadroomError("no device is left to judge")
+    return kept

@@ -19,3 +19,48 @@ With plain diode replicas, the 2.4 mA tail and 3.0 mA sink came out 6 to 11% low
 
 ## CMFB tail in triode at ss_cold
 The CMFB amplifier's NMOS inputs at l = 0.5 sat at vcm_ref of 0.76 V (0.47 of 1.62 V) and left the tail's drain at 24 mV at ss_cold, so the tail ran in triode and its current depended on the corner. The inputs are now 40 um at l = 1 and vcm_ref is half of VDD, which lifts the tail's drain to 0.12 V at ss_cold. The wider inputs cost some phase margin (about 87 to 58 degrees), still above the 45 degree limit.
+
+## CMFB tail in triode at ss_cold, with vcm_ref at half of VDD
+The operating point of the landed circuit put the CMFB tail (XMt) at a Vds of 0.116 V against a Vdsat of 0.123 V at ss_cold, with the sense device (XMis) 29 mV from triode. The tail was also short of 50 mV at ss_hot (-2.9 mV) and ff_hot (28.7 mV). With slow NMOS and fast PMOS at 1.62 V the sense device was in triode, by 20 mV at 85 C and by 73 mV at -20 C with high resistors.
+
+The 2/0.5 PMOS loads were only part of the cause. Widened to 8/0.5 on their own, they lifted the sense drains but left the tail's Vds at 0.116 V, because the tail node sits one sense-device Vgs under vcm_ref. A wider tail alone was not enough either, at 33 mV of margin for 24/0.5 and 49.7 mV for 48/0.5. Sense devices at l = 0.5 or l = 2 instead of 1 put the tail lower still.
+
+The five transistors and both sense resistors stay. vcm_ref is now 5/9 of VDD (10 of the divider's 18 segments below it), the tail is 24/0.5 in 12 fingers with its replica in kilna_bias at 12/0.5, and the loads are 8/0.5 in 4 fingers. The tail then has 104 mV of margin at ss_cold (Vds 0.185 V, Vdsat 0.081 V) and the sense device 141 mV. The phase margin rose to 61.5 deg at ss_cold and to 56.6 deg at ss_hot with temp -20 (53.7 deg before). This repair alone moved Ssd21 at ss_hot from 20.83 to 20.86 dB and the noise figure there from 4.01 to 3.98 dB. The figures come from the headroom, stb, sp and noise benches through `signoff sim` on the schematic, and the attempts from copies of the schematics that were not kept.
+
+## Second-stage tail in triode with low resistors
+The kilna_diso tail (XMtail, 160/0.5) ran at a Vds of 0.254 V against a Vdsat of 0.260 V at ss_hot, and its replica in kilna_bias was 13 mV into triode. At ff_cold with temp 85 and vdd 1.62 the replica was 9 mV into triode and the tail 6 mV from it. The tail node is the 10 kohm drop of the vb_diso replica, which falls with low resistors, while the tail's Vdsat rises with heat. Raising the drop moves the other limit, the pair (XM1, XM2) at ss_cold, where high resistors lift the tail node and the mirror's Vsg is largest.
+
+The table gives each attempt at the tightest tail device at ss_hot, the pair at ss_cold, and the voltage ratio of the cmrr bench at ss_hot without mismatch.
+
+| Tail | XRdiso | Tail margin, ss_hot | Pair margin, ss_cold | Voltage ratio, ss_hot |
+|---|---|---|---|---|
+| 160/0.5, 80 fingers (landed) | 10 kohm | -13 mV | 163 mV | 19.1 dB |
+| 160/0.5, 80 fingers | 12 kohm | 39 mV | | 22.3 dB |
+| 160/0.5, 80 fingers | 13 kohm | 64 mV | 76 mV | 23.5 dB |
+| 160/0.5, 40 fingers | 13 kohm | 68 mV | 75 mV | 23.6 dB |
+| 160/0.35, 80 fingers | 12 kohm | 81 mV | 102 mV | 22.1 dB |
+| 160/0.35, 80 fingers | 13 kohm | 105 mV | 75 mV | 22.8 dB |
+| 240/0.75, 120 fingers | 13 kohm | 58 mV | 76 mV | 23.0 dB |
+| 240/0.5, 120 fingers | 11 kohm | 53 mV | 131 mV | 21.5 dB |
+| 240/0.5, 120 fingers | 12 kohm | 77 mV | 103 mV | 22.5 dB |
+| 240/0.5, 120 fingers | 12.5 kohm | 89 mV | 89 mV | 22.9 dB |
+
+The last row went in, with XMreplica_tail at 6/0.5 in 3 fingers, because it leaves the most margin at both ends. The 160/0.5 tail in 40 fingers at 13 kohm gives 0.7 dB more rejection but 21 mV less margin at the tail, 14 mV less at the pair and 0.03 dB less Ssd21 at ss_hot. The repair costs 0.14 dB of Ssd21 at ss_hot (20.88 to 20.74 dB) and 0.03 dB of noise figure there (3.98 to 4.01 dB), because the pair's Vds falls by 0.06 V. The figures come from the headroom, sp, noise and cmrr benches through `signoff sim` on the schematic (the attempts on copies of the schematics that were not kept).
+
+## vb_sfg source trimmed by a finger
+The vb_sfg source in kilna_bias had 18 mV of margin at ss_cold (Vds 0.190 V, Vdsat 0.172 V), and a 31st finger made up the current that it lost there. vb_sfg is the follower's Vgs above the 0.45 V output level, 0.19 V under VDD at ss_cold, and a 2 um finger at l = 1 and 2.5 uA runs at 0.17 V of Vdsat. The master and every PMOS source now have 4 um fingers with the same finger counts, which takes Vdsat to 0.124 V at ss_cold. The vb_sfg source is back to 30 fingers and has 71 mV of margin at ss_cold (Vds 0.195 V). It still gives 4% less than the sink's source there (70.7 against 73.7 uA, read from the drain currents in an exploration deck that was not kept). OUT sits 5 to 14 mV lower than with the trim finger, 0.388 V at ss_hot, where the sink keeps 111 mV of margin. The PMOS gate net is now about 6 pF, and the current with EN low is 0.004 uA at ss_hot and 0.109 uA at ff_hot (power bench). The margins come from the headroom bench through `signoff sim` on the schematic.
+
+## Common-mode rejection as a voltage ratio
+The cmrr row is the S-parameter ratio with 100 and 25 ohm references. The bench now also prints the ratio of voltage gains at the pins, vout/(vinp - vinn) with a differential drive over vout/((vinp + vinn)/2) with a common-mode drive, which is 6.02 dB lower when both input modes are matched. On the landed circuit it was 16.7 dB at the worst of 30 samples at ss_hot and 16.6 dB at ff_cold with temp 85 and vdd 1.62.
+
+The second stage's tail impedance sets the rejection. With the tail replaced by an ideal 2.4 mA source the voltage ratio at ss_hot was 59.6 dB without mismatch, and 31.2 dB with 150 fF across that source, against 23.5 dB for the real 160/0.5 tail at 13 kohm. Most of the gain came from taking the tail out of triode (see the table above). The mirror was tried with the 160/0.5 tail at 13 kohm, and none of these went in.
+
+| Mirror (XM3, XM4) | Voltage ratio, ss_hot | Cost |
+|---|---|---|
+| 128/0.15, 64 fingers (kept) | 23.5 dB | |
+| 96/0.15, 48 fingers | 22.6 dB | pair margin 44 mV at ss_cold |
+| 160/0.15, 80 fingers | 24.0 dB | Ssd21 at ss_hot 0.04 dB lower |
+| 160/0.15, 80 fingers, 14 kohm | 24.9 dB | Ssd21 at ss_hot 0.10 dB lower |
+| 128/0.15, 32 fingers, 40-finger tail | 23.9 dB (23.6 dB with 64) | pair margin 61 mV at ss_cold |
+
+With the tail repair the worst voltage ratio of 30 samples is 20.8 dB at ss_hot and 20.6 dB at ff_cold with temp 85 and vdd 1.62, and the worst S-parameter ratio is 26.6 dB there. The figures come from the cmrr bench through `signoff sim` on the schematic, 30 samples a corner, and the ideal-tail cases from copies of the schematics that were not kept.
