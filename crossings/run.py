@@ -1,0 +1,422 @@
+#!/usr/bin/env python3
+"""kilna crossings run"""
+
+import hashlib
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+DOCUMENT = "doc/crossings.md"
+SOURCE_CONFIG = "signoff/kilna.toml"
+JOBS = 2
+
+# describe the shortest bench of each block
+BENCHES = {
+    "sp": "gain, match and K through every block of the signal path",
+    "noise": "noise of every block at the output, as the noise figure",
+    "cmrr": "common-mode rejection, set by the kilna_diso tail, one run without mismatch",
+    "stb": "the CMFB loop and the first stage's shunt loop, opened at kilna_core's own pins",
+    "startup": "kilna_bias start and enable, then the first stage and the CMFB settling",
+    "power": "enabled power of every block, and the leakage with EN low",
+    "headroom": "Vds over Vdsat of every named current source and amplifying device",
+}
+
+# pair each configuration with its benches and the files it needs
+CONFIGS = [
+    ("main", "crossings/kilna_crossings.toml", ["sp", "noise", "cmrr", "stb", "startup", "power"], []),
+    ("dc", "crossings/kilna_dc_crossings.toml", ["headroom"], ["signoff/kilna_dc.toml", "benches/headroom.sp"]),
+]
+
+# sweep every base corner over the ends of the ranges
+LOCKED = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
+PAIRINGS = ["tt_low_rc", "tt_high_rc", "sf_low_rc", "sf_high_rc", "fs_low_rc", "fs_high_rc"]
+SWEEPS = [
+    ("grid", LOCKED + PAIRINGS, [("temp", (-20, 85)), ("vdd", (1.62, 1.98))]),
+    ("typical", ["tt"], [("temp", (-20, 27, 85))]),
+]
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
+FIGURE = re.compile(rf"^(\w+)=((?:{NUMBER})(?:\.\.(?:{NUMBER}))?)$", re.IGNORECASE)
+LINE = re.compile(r"^(\w+) (\w+)((?: \w+=\S+)*): (.*)$")
+
+
+def load(path, seen=None):
+    """Corners and rows of a configuration and of everything it includes."""
+    seen = set() if seen is None else seen
+    if path in seen:
+        return {"corner": [], "spec": []}
+    seen.add(path)
+    with open(ROOT / path, "rb") as handle:
+        data = tomllib.load(handle)
+    merged = {"corner": [], "spec": []}
+    includes = data.get("include", [])
+    for name in [includes] if isinstance(includes, str) else includes:
+        part = load(name, seen)
+        merged["corner"] += part["corner"]
+        merged["spec"] += part["spec"]
+    merged["corner"] += data.get("corner", [])
+    merged["spec"] += data.get("spec", [])
+    return merged
+
+
+def inputs():
+    """A digest of each circuit, bench and configuration that the run reads."""
+    names = [*ROOT.glob("circuits/*.spice"), *ROOT.glob("benches/**/*.sp"), *ROOT.glob("benches/post/*.py"),
+             *ROOT.glob("signoff/*.toml"), *ROOT.glob("crossings/*.toml")]
+    return {str(name.relative_to(ROOT)): hashlib.sha256(name.read_bytes()).hexdigest() for name in names}
+
+
+def git(*arguments):
+    result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+    return result.stdout.split() if result.returncode == 0 else []
+
+
+def number(text):
+    """A single printed figure as a float, None for a range."""
+    return None if text is None or ".." in text else float(text)
+
+
+class Crossing:
+    def __init__(self, corner, point, setting):
+        self.corner = corner
+        self.temp = float(point.get("temp", setting["temp"]))
+        self.vdd = float(point.get("vdd", setting["vdd"]))
+        self.locked = corner in LOCKED and (self.temp, self.vdd) == (float(setting["temp"]), float(setting["vdd"]))
+        self.folder = corner + "".join(f"_{name}_{float(value)}" for name, value in point.items())
+        self.benches = {}
+
+    def label(self):
+        text = f"{self.corner}, {self.temp:g} C, {self.vdd:g} V"
+        return text + " (locked)" if self.locked else text
+
+    def order(self):
+        bases = LOCKED + PAIRINGS
+        return (bases.index(self.corner), not self.locked, self.temp, self.vdd)
+
+    def value(self, figure):
+        bench, name = figure.split(".", 1)
+        return self.benches.get(bench, {}).get("figures", {}).get(name)
+
+
+class Row:
+    def __init__(self, spec):
+        self.name = spec["name"]
+        self.figure = spec["figure"]
+        self.least = spec.get("min")
+        self.most = spec.get("max")
+        self.unit = spec.get("unit", "")
+        named = spec.get("corners")
+        self.scope = ""
+        if spec.get("stretch"):
+            self.scope = "stretch"
+        elif named is not None and not set(LOCKED) <= set(named):
+            self.scope = "typical only" if named == ["tt"] else "at " + ", ".join(named)
+
+    def limit(self):
+        unit = f" {self.unit}" if self.unit else ""
+        parts = [f"at least {self.least:g}{unit}"] if self.least is not None else []
+        parts += [f"at most {self.most:g}{unit}"] if self.most is not None else []
+        text = " and ".join(parts)
+        return f"{text} ({self.scope})" if self.scope else text
+
+    def beyond(self, value):
+        return (self.least is not None and value < self.least) or (self.most is not None and value > self.most)
+
+    def misses(self, value):
+        return not self.scope and self.beyond(value)
+
+    def worse(self, value, other):
+        return value < other if self.least is not None else value > other
+
+    def mark(self, text):
+        value = number(text)
+        if value is None or not self.beyond(value):
+            return text
+        return f"{text} (beyond)" if self.scope else f"**{text} MISS**"
+
+
+def rows_of(specs):
+    """The widest row that judges each figure, in the order of the benches."""
+    rows = {}
+    for spec in specs:
+        row = Row(spec)
+        if row.figure not in rows or (rows[row.figure].scope and not row.scope):
+            rows[row.figure] = row
+    place = {bench: index for index, bench in enumerate(BENCHES)}
+    ranked = sorted(rows, key=lambda figure: place.get(figure.split(".")[0], len(place)))
+    return {figure: rows[figure] for figure in ranked}
+
+
+def sweep_points(sweep, corners):
+    name, bases, axes = sweep
+    points = [{}]
+    for axis, values in axes:
+        points = [dict(point, **{axis: value}) for point in points for value in values]
+    return [(corner, point, corners[corner]) for corner in bases for point in points]
+
+
+def simulate(label, config, benches, sweep, corners, crossings, failures):
+    """Run one sweep through signoff sim and file each printed line under its crossing."""
+    name, bases, axes = sweep
+    folder = f"build/crossings-{label}-{name}"
+    command = ["signoff", "sim", config, *benches, "--corner", ",".join(bases), "--samples", "0",
+               "-j", str(JOBS), "--out", folder]
+    for axis, values in axes:
+        command += ["--at", f"{axis}=" + ",".join(f"{value:g}" for value in values)]
+
+    # share each crossing with the other configuration
+    expected = {}
+    for corner, point, setting in sweep_points(sweep, corners):
+        crossing = Crossing(corner, point, setting)
+        crossing = crossings.setdefault((corner, crossing.temp, crossing.vdd), crossing)
+        expected[crossing.folder] = crossing
+
+    # stream signoff's output and keep each bench line
+    print("$ " + " ".join(command), flush=True)
+    start = time.monotonic()
+    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    last = ""
+    netlists = ""
+    for line in process.stdout:
+        print(line, end="", flush=True)
+        line = line.rstrip("\n")
+        last = line.strip() or last
+        if line.startswith("Not a sign-off. "):
+            netlists = line.removeprefix("Not a sign-off. ").split("; runs in")[0]
+        match = LINE.match(line)
+        if not match or match.group(1) not in benches:
+            continue
+        bench, corner, at, rest = match.groups()
+        crossing = expected.get(corner + at.replace(" ", "_").replace("=", "_"))
+        if crossing is None:
+            continue
+        tokens = [FIGURE.match(token.strip()) for token in rest.split(",")]
+        if all(tokens):
+            crossing.benches[bench] = {"figures": {token.group(1): token.group(2) for token in tokens}}
+        else:
+            crossing.benches[bench] = {"failure": rest}
+        crossing.benches[bench]["folder"] = folder
+    code = process.wait()
+    seconds = time.monotonic() - start
+
+    # fail a bench that printed nothing at a crossing
+    reason = "signoff printed no line for this bench"
+    if code not in (0, 1):
+        reason = f"signoff sim exited with {code}: {last}"
+    for crossing in expected.values():
+        for bench in benches:
+            entry = crossing.benches.setdefault(bench, {"failure": reason, "folder": folder})
+            if "failure" in entry:
+                failures.append(f"{bench} at {crossing.label()}: {entry['failure']}")
+    return {"command": " ".join(command), "config": config, "seconds": seconds, "count": len(expected),
+            "netlists": netlists}
+
+
+def holder(bench, crossing):
+    """The device that the headroom post names in its log, if any."""
+    log = ROOT / crossing.benches[bench]["folder"] / "spec" / bench / crossing.folder / "post.log"
+    if log.exists():
+        for line in log.read_text().splitlines():
+            if line.startswith("held by "):
+                return line.removeprefix("held by ").strip()
+    return ""
+
+
+def layout_note():
+    with open(ROOT / SOURCE_CONFIG, "rb") as handle:
+        source = tomllib.load(handle)
+    cells = source.get("cell", [])
+    if "layout" in source.get("library", {}) or any(cell.get("name") == "kilna_core" and "layout" in cell
+                                                     for cell in cells):
+        return ("kilna_core has its layout key in signoff/kilna.toml, so the figures of the whole amplifier come "
+                "from the extracted kilna_core with every other block from its schematic.")
+    return ("Every figure comes from the schematic, with estimated wire loads and MIM bottom plates, because "
+            "kilna_core is not drawn yet.")
+
+
+def netlist_note(runs):
+    notes = list(dict.fromkeys(run["netlists"] for run in runs if run["netlists"]))
+    return f" signoff reported the netlists as: {' / '.join(notes)}." if notes else ""
+
+
+def row_table(rows, crossings):
+    lines = ["| Row | Figure | Limit | Locked corners | Worst at a crossing | Where | Missed at |",
+             "|---|---|---|---|---|---|---|"]
+    for figure, row in rows.items():
+        values = [(number(crossing.value(figure)), crossing) for crossing in crossings]
+        values = [(value, crossing) for value, crossing in values if value is not None]
+        if not values:
+            continue
+        locked = [value for value, crossing in values if crossing.locked]
+        span = f"{min(locked):.5g} to {max(locked):.5g}" if locked else "not run"
+        worst, where = values[0]
+        for value, crossing in values[1:]:
+            if row.worse(value, worst):
+                worst, where = value, crossing
+        missed = [crossing.label() for value, crossing in values if row.misses(value)]
+        beyond = sum(1 for value, crossing in values if row.beyond(value))
+        note = f"{len(missed)} crossings: " + "; ".join(missed) if missed else "none"
+        if row.scope:
+            note = f"beyond at {beyond} crossings, gates nothing here" if beyond else "none, gates nothing here"
+        absent = len(crossings) - len(values)
+        if absent:
+            note += f"; no figure at {absent} crossings"
+        lines.append(f"| {row.name} | {figure} | {row.limit()} | {span} | {row.mark(f'{worst:.5g}')} | "
+                     f"{where.label()} | {note} |")
+    return lines
+
+
+def bench_table(bench, rows, crossings):
+    names = []
+    for crossing in crossings:
+        for name in crossing.benches.get(bench, {}).get("figures", {}):
+            if name not in names:
+                names.append(name)
+    extra = ["Held by"] if bench == "headroom" else []
+    header = ["Crossing"] + names + extra
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    limits = [rows[f"{bench}.{name}"].limit() if f"{bench}.{name}" in rows else "" for name in names]
+    if any(limits):
+        lines.append("| Limit | " + " | ".join(limits + [""] * len(extra)) + " |")
+    for crossing in crossings:
+        entry = crossing.benches.get(bench)
+        if entry is None:
+            continue
+        if "failure" in entry:
+            cells = ["**FAILED**"] * len(names)
+        else:
+            cells = []
+            for name in names:
+                text = entry["figures"].get(name)
+                row = rows.get(f"{bench}.{name}")
+                cells.append("**MISSING**" if text is None else row.mark(text) if row else text)
+        cells += [holder(bench, crossing)] if extra else []
+        lines.append(f"| {crossing.label()} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def write(crossings, runs, rows, skipped, failures, moved):
+    benches = [bench for bench in BENCHES if any("figures" in c.benches.get(bench, {}) for c in crossings)]
+    revision = " ".join(git("rev-parse", "--short", "HEAD")) or "unknown"
+    folders = ["circuits", "benches", "signoff", "crossings"]
+    changed = sorted(set(git("diff", "--name-only", "HEAD", "--", *folders)
+                         + git("ls-files", "--others", "--exclude-standard", "--", *folders)))
+    state = f"with uncommitted changes to {', '.join(changed)}" if changed else "with no uncommitted changes"
+    durations = ", ".join(f"{run['seconds']:.0f} s" for run in runs)
+    durations = f"The commands took {durations} of wall time, in that order."
+
+    lines = [
+        "<!-- Generated by crossings/run.py (make crossings). Edit the script, not this file. -->", "",
+        "# Crossings", "",
+        "kilna is signed off at five locked corners. The specification's ranges (supply 1.62 to 1.98 V, -20 to "
+        "85 C, the kit's MOS corners tt, ss, ff, sf and fs, and poly resistors and MIM capacitors low or high "
+        "apart from the transistors) hold more combinations than those five. This run takes the shortest bench "
+        "of each block to the ends of those ranges and records every figure it prints, failures too, so that "
+        "you can see where a crossing falls outside the locked corners.", "",
+        layout_note() + netlist_note(runs), "",
+        "## Running it", "",
+        "You run it with `make crossings`, which calls crossings/run.py and rewrites this file whole. It is not "
+        "part of `make test`. The whole amplifier is run through crossings/kilna_crossings.toml, which includes "
+        "signoff/kilna.toml and the corners of crossings/corners.toml. Those corners hold the process and "
+        "passives pairings that no locked corner has: tt, sf and fs, each with low and with high resistors and "
+        "capacitors. The headroom bench is run the same way through crossings/kilna_dc_crossings.toml, which "
+        "includes signoff/kilna_dc.toml. Neither configuration is in signoff/, so CI never runs them.", "",
+        "Each base corner is run at both temperature ends and both supply ends, and tt also at -20, 27 and 85 C "
+        "at its own 1.8 V. A crossing that coincides with a locked corner is marked (locked) and gives that "
+        "corner's own figures for comparison. These benches make the smallest set that touches every block. The "
+        "tran and p1db benches are left out, because sp holds the same gain path and startup the same enable.", "",
+        "| Bench | What it exercises |", "|---|---|",
+    ]
+    lines += [f"| {bench} | {what} |" for bench, what in BENCHES.items()]
+    lines += ["", "The commands were these, at most two simulations at once:", "", "```"]
+    lines += [run["command"] for run in runs]
+    lines += ["```", "",
+              f"The figures below come from that run on revision {revision}, {state}. {durations}", ""]
+    if moved:
+        lines += [f"**{', '.join(moved)} changed while the run was going**, so the sweeps above may not all have "
+                  "simulated the same circuit. Run it again before you rely on these figures.", ""]
+    lines += [reason + "\n" for reason in skipped]
+    lines += ["cmrr runs once at each crossing with no mismatch (`--samples 0`). The row's 30 mismatch samples at "
+              "every locked corner belong to CI, so the matched ratio here is not the row's figure.", ""]
+
+    lines += ["## Rows", "",
+              "A row's worst figure is the least where the row sets a lower limit and the greatest where it sets "
+              "an upper one. A miss is marked MISS. A row that names fewer corners than the five (power at "
+              "typical) or is a stretch row gates nothing here, and a figure beyond its limit is marked "
+              "(beyond) instead.", ""]
+    lines += row_table(rows, crossings) + [""]
+
+    lines += ["## Failures", ""]
+    if failures:
+        lines += ["These benches did not run to their figures. Each counts as a failure at its crossing.", ""]
+        lines += [f"- {failure}" for failure in failures]
+    else:
+        lines += ["Every bench ran to its figures at every crossing."]
+    lines += [""]
+
+    lines += ["## Figures", "",
+              "Each table lists every figure that its bench printed, in signoff's own digits. A range (a..b) is a "
+              "value that the deck printed more than once. The Limit line gives the row that judges a figure, "
+              "where one does.", ""]
+    for bench in benches:
+        lines += [f"### {bench}", ""] + bench_table(bench, rows, crossings) + [""]
+    (ROOT / DOCUMENT).write_text("\n".join(lines))
+
+
+def main():
+    crossings = {}
+    rows = {}
+    runs = []
+    skipped = []
+    failures = []
+
+    # run each configuration over each sweep
+    before = inputs()
+    for label, config, benches, needs in CONFIGS:
+        missing = [name for name in needs if not (ROOT / name).exists()]
+        if missing:
+            reason = f"{', '.join(benches)} was not run, because {' and '.join(missing)} did not exist."
+            print(f"== crossings: {reason}", flush=True)
+            skipped.append(reason)
+            failures.append(f"{', '.join(benches)} at every crossing: not run, {' and '.join(missing)} missing")
+            continue
+        setup = load(config)
+        corners = {corner["name"]: corner for corner in setup["corner"]}
+        rows.update({figure: row for figure, row in rows_of(setup["spec"]).items()
+                     if figure.split(".")[0] in benches})
+        for sweep in SWEEPS:
+            print(f"== crossings: {', '.join(benches)} over the {sweep[0]} sweep", flush=True)
+            runs.append(simulate(label, config, benches, sweep, corners, crossings, failures))
+
+    # fail a figure that a bench printed at other crossings but not at this one
+    ordered = sorted(crossings.values(), key=Crossing.order)
+    for bench in BENCHES:
+        names = {name for crossing in ordered for name in crossing.benches.get(bench, {}).get("figures", {})}
+        for crossing in ordered:
+            printed = crossing.benches.get(bench, {}).get("figures")
+            if printed is not None and names - printed.keys():
+                absent = ", ".join(sorted(names - printed.keys()))
+                failures.append(f"{bench} at {crossing.label()}: printed no {absent}")
+
+    # write the record, then list what missed
+    after = inputs()
+    moved = sorted(name for name in before.keys() | after.keys() if before.get(name) != after.get(name))
+    write(ordered, runs, rows, skipped, failures, moved)
+    misses = [f"{row.name} at {crossing.label()}: {crossing.value(figure)}"
+              for figure, row in rows.items() for crossing in ordered
+              if number(crossing.value(figure)) is not None and row.misses(number(crossing.value(figure)))]
+    print(f"== crossings: wrote {DOCUMENT}, {len(ordered)} crossings, {len(misses)} misses, "
+          f"{len(failures)} failures", flush=True)
+    for line in misses + failures:
+        print(f"   {line}", flush=True)
+    if moved:
+        print(f"== crossings: {', '.join(moved)} changed during the run", flush=True)
+    return 1 if misses or failures or moved else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
