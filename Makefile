@@ -1,17 +1,17 @@
 # kilna build and checks
 
 BENCHES := sp noise cmrr power tran startup stb p1db
-CORNERS := tt ss_hot ss_cold ff_cold
+CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all table test pytest signoff corners nfmin venv clean
+.PHONY: all table test pytest signoff corners crossings nfmin layout venv clean
 
 all: table
 
 $(VENV)/.done: pyproject.toml
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet numpy scikit-rf pytest matplotlib
+	$(VENV)/bin/pip install --quiet numpy scikit-rf pytest matplotlib klayout
 	$(VENV)/bin/pip install --quiet --no-deps -e .
 	touch $@
 
@@ -27,7 +27,7 @@ test: pytest signoff
 pytest: venv
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: venv
+signoff: venv layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|signoff/corners.toml) continue;; esac; \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; \
@@ -38,6 +38,14 @@ signoff: venv
 corners: venv
 	@for corner in $(CORNERS); do for bench in $(BENCHES); do \
 	  signoff sim signoff/kilna.toml $$bench --corner $$corner || exit 1; done; done
+
+# each block's shortest benches at the crossings of the ranges, outside CI
+crossings: venv
+	$(VENV)/bin/python crossings/run.py
+
+# kilna_core's GDS, drawn by a klayout.db script with the kit's Magic resistors
+layout: venv
+	$(VENV)/bin/python layout/kilna_core.py
 
 # input device characterisation
 nfmin: venv

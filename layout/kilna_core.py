@@ -1,0 +1,543 @@
+"""kilna_core layout"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech"
+
+# input stage, circuits/kilna_in_pair.spice and circuits/kilna_in_fb.spice
+FINGER_W = 2.0
+INPUT_L, INPUT_FINGERS = 0.15, 120
+PARTNER_L, PARTNER_FINGERS = 0.18, 160
+RF_LENGTH = 2.12
+RB_LENGTH = 19.2
+RP_LENGTH = 11.16
+CC_UNIT = 24.9
+CF_UNIT = 22.25
+
+# common-mode feedback, circuits/kilna_cmfb.spice
+SENSE_LENGTH, SENSE_SEGMENTS = 160.0, 8
+TAIL_W, TAIL_L, TAIL_NF = 24.0, 0.5, 12
+PAIR_W, PAIR_L, PAIR_NF = 40.0, 1.0, 20
+LOAD_W, LOAD_L, LOAD_NF = 8.0, 0.5, 4
+OFF_W, OFF_L, OFF_NF = 2.0, 0.15, 1
+
+# the line that each CMFB input device's gates drop to: XMis senses the output average
+GATES = {"is": "cm", "ir": "vcm_ref"}
+
+GRID = 0.005
+
+
+def kit_layers():
+    text = (KIT / "klayout" / "tech" / "sky130A.lyp").read_text()
+    return {name: (int(a), int(b)) for name, a, b in re.findall(r"<name>(\S+) - (\d+)/(\d+)</name>", text)}
+
+
+LAYERS = kit_layers()
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("kilna_core")
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(name, x0, y0, x1, y1):
+    number, purpose = LAYERS[name + ".drawing"]
+    box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+    top.shapes(layout.layer(number, purpose)).insert(box)
+
+
+def label(name, text, x, y):
+    number, purpose = LAYERS[name + ".label"]
+    top.shapes(layout.layer(number, purpose)).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+# cut size and least space
+CUTS = {"licon1": (0.17, 0.17), "mcon": (0.17, 0.19), "via": (0.15, 0.17), "via2": (0.2, 0.2), "via3": (0.2, 0.2)}
+
+# each metal's cut to the next one up, and the margin kept round that cut
+STACK = ["li1", "met1", "met2", "met3", "met4"]
+UP = {"li1": ("mcon", 0.06), "met1": ("via", 0.085), "met2": ("via2", 0.085), "met3": ("via3", 0.09)}
+
+
+def cuts(name, x0, y0, x1, y1, pitch=None):
+    """Fill the box with as many cuts as fit, centred."""
+    size, space = CUTS[name]
+    pitch = pitch or size + space
+    x0, x1, y0, y1 = min(x0, x1), max(x0, x1), min(y0, y1), max(y0, y1)
+    nx = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+    ny = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+    cx = snap((x0 + x1) / 2 - ((nx - 1) * pitch + size) / 2)
+    cy = snap((y0 + y1) / 2 - ((ny - 1) * pitch + size) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            rect(name, cx + i * pitch, cy + j * pitch, cx + i * pitch + size, cy + j * pitch + size)
+
+
+def via(lower, upper, x0, y0, x1, y1):
+    """Cuts from lower to upper metal over the box, each metal covering them; a small box grows to one cut."""
+    x0, x1, y0, y1 = min(x0, x1), max(x0, x1), min(y0, y1), max(y0, y1)
+    for name in STACK[STACK.index(lower):STACK.index(upper)]:
+        cut, margin = UP[name]
+        size = CUTS[cut][0]
+        if x1 - x0 < size + 2 * margin:
+            x0, x1 = (x0 + x1) / 2 - size / 2 - margin, (x0 + x1) / 2 + size / 2 + margin
+        if y1 - y0 < size + 2 * margin:
+            y0, y1 = (y0 + y1) / 2 - size / 2 - margin, (y0 + y1) / 2 + size / 2 + margin
+        cuts(cut, x0 + margin, y0 + margin, x1 - margin, y1 - margin)
+        rect(name, x0, y0, x1, y1)
+        rect(STACK[STACK.index(name) + 1], x0, y0, x1, y1)
+
+
+class Row:
+    """Gate fingers over one diffusion, each group's gates joined by a poly bar on the near side.
+
+    Heights are local: 0 is the diffusion's near edge and they grow away from the gates' side.
+    """
+
+    def __init__(self, x0, y0, length, width, groups, kind, flip=False):
+        """groups: (gate net, fingers) from left to right, None for a dummy; flip puts the gates above."""
+        self.x0, self.y0, self.length, self.width, self.flip = x0, y0, length, width, flip
+        self.pitch = snap(length + 0.33)
+        self.groups = [(net, count) for net, count in groups if count]
+        self.fingers = sum(count for _, count in self.groups)
+        self.kind = kind
+        # Poly contacts keep 0.19 um from N diffusion but 0.235 um from P diffusion.
+        self.gap = 0.19 if kind == "n" else 0.24
+        self.draw()
+
+    def y(self, local):
+        return self.y0 - local if self.flip else self.y0 + local
+
+    def box(self, name, x0, local0, x1, local1):
+        rect(name, x0, self.y(local0), x1, self.y(local1))
+
+    def strip(self, index):
+        return snap(self.x0 + index * self.pitch)
+
+    def finger(self, index):
+        return self.strip(index) + 0.165 + self.length / 2
+
+    def group(self, strip):
+        """Gate net of the finger left of a strip."""
+        start = 0
+        for net, count in self.groups:
+            if start < strip <= start + count:
+                return net
+            start += count
+        return None
+
+    def draw(self):
+        w, half = self.width, self.length / 2
+        left, right = self.strip(0) - 0.145, self.strip(self.fingers) + 0.145
+        self.box("diff", left, 0, right, w)
+        self.box("nsdm" if self.kind == "n" else "psdm", left - 0.125, -0.125, right + 0.125, w + 0.125)
+
+        # contact every source and drain strip up to met1
+        rows = int((w - 0.3) / 0.34 + 1e-6) + 1
+        first = snap((w - 0.17 - (rows - 1) * 0.34) / 2)
+        stacks = int((w - 0.37) / 0.36 + 1e-6) + 1
+        low = snap((w - 0.17 - (stacks - 1) * 0.36) / 2)
+        for index in range(self.fingers + 1):
+            x = self.strip(index)
+            for row in range(rows):
+                self.box("licon1", x - 0.085, first + row * 0.34, x + 0.085, first + row * 0.34 + 0.17)
+            for row in range(stacks):
+                self.box("mcon", x - 0.085, low + row * 0.36, x + 0.085, low + row * 0.36 + 0.17)
+            self.box("li1", x - 0.085, -0.02, x + 0.085, w + 0.02)
+            self.box("met1", x - 0.13, 0.1, x + 0.13, w - 0.1)
+
+        # join each group's gates, contacted between its drains; give dummies a pad on the far side
+        self.contacts = []
+        start = 0
+        for net, count in self.groups:
+            fingers = range(start, start + count)
+            if net is None:
+                places = [self.finger(k) for k in fingers]
+                g = w + self.gap
+                for x in places:
+                    self.box("poly", x - half, -0.13, x + half, g - 0.08)
+                    self.box("poly", x - 0.165, g - 0.08, x + 0.165, g + 0.25)
+                    self.box("npc", x - 0.185, g - 0.1, x + 0.185, g + 0.27)
+                    self.box("licon1", x - 0.085, g, x + 0.085, g + 0.17)
+            else:
+                places = [self.strip(k) for k in fingers if (k - start) % 2 == 1] or [self.finger(start)]
+                g = self.gap
+                for k in fingers:
+                    self.box("poly", self.finger(k) - half, -g + 0.08, self.finger(k) + half, w + 0.13)
+                x0 = min(self.finger(start) - half, places[0] - 0.165)
+                x1 = max(self.finger(start + count - 1) + half, places[-1] + 0.165)
+                self.box("poly", x0, -g - 0.25, x1, -g + 0.08)
+                self.box("npc", places[0] - 0.185, -g - 0.27, places[-1] + 0.185, -g + 0.1)
+                self.box("li1", places[0] - 0.165, -g - 0.17, places[-1] + 0.165, -g)
+                for x in places:
+                    self.box("licon1", x - 0.085, -g - 0.17, x + 0.085, -g)
+                    self.box("mcon", x - 0.085, -g - 0.17, x + 0.085, -g)
+            self.contacts.append((net, places))
+            start += count
+
+    def run(self, x, local0, local1, cut=None):
+        """Met1 along a strip from local0 to local1, with a via to met2 at local height cut."""
+        self.box("met1", x - 0.13, local0, x + 0.13, local1)
+        if cut is not None:
+            self.box("via", x - 0.075, cut - 0.075, x + 0.075, cut + 0.075)
+
+    def pad(self, x, cut):
+        """Met1 from a gate contact to a via on the gate line at local height cut."""
+        self.run(x, -self.gap + 0.06, cut - 0.16, cut)
+
+    def tie_dummies(self, end):
+        """Merge the met1 on both sides of each end dummy, down to local height end."""
+        for a, b in ((0, 1), (self.fingers - 1, self.fingers)):
+            self.box("met1", self.strip(a) - 0.13, end, self.strip(b) + 0.13, self.width - 0.1)
+        for x in self.gates(None):
+            self.box("li1", x - 0.165, self.width + self.gap, x + 0.165, 3.0)
+
+    def gates(self, net):
+        return [x for name, places in self.contacts if name == net for x in places]
+
+
+def ring(x0, y0, x1, y1, kind, metal="lrb", width=0.5):
+    """Tap ring round the box, li all round and met1 on the named sides; an N-tap ring gets its well."""
+    implant = "psdm" if kind == "p" else "nsdm"
+    sides = {
+        "b": (x0 - width, y0 - width, x1 + width, y0),
+        "t": (x0 - width, y1, x1 + width, y1 + width),
+        "l": (x0 - width, y0, x0, y1),
+        "r": (x1, y0, x1 + width, y1),
+    }
+    for side, (a, b, c, d) in sides.items():
+        end = 0.165 if side in "bt" else 0.2
+        rect("tap", a, b, c, d)
+        rect("li1", a, b, c, d)
+        rect(implant, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
+        cuts("licon1", a + 0.165, b + end, c - 0.165, d - end)
+        if side in metal:
+            rect("met1", a, b, c, d)
+            cuts("mcon", a + 0.165, b + end, c - 0.165, d - end)
+    if kind == "n":
+        rect("nwell", x0 - width - 0.3, y0 - width - 0.3, x1 + width + 0.3, y1 + width + 0.3)
+
+
+def lines(reach, bands, gap=0.3):
+    """Met2 lines out to reach on both sides of the axis, split at it."""
+    for y0, y1 in bands:
+        rect("met2", -reach, y0, -gap, y1)
+        rect("met2", gap, y0, reach, y1)
+
+
+def crossover(low, high, span=3.0):
+    """Swap two split lines at the axis: left low to right high on met3, left high to right low on met4."""
+    (a0, a1), (b0, b1) = low, high
+    via("met2", "met3", -span, a0, -1.0, a1)
+    via("met2", "met3", 1.0, b0, span, b1)
+    rect("met3", -span, a0, 0.4, a1)
+    rect("met3", -0.4, a0, 0.4, b1)
+    rect("met3", -0.4, b0, span, b1)
+    via("met2", "met4", -span, b0, -1.0, b1)
+    via("met2", "met4", 1.0, a0, span, a1)
+    rect("met4", -span, b0, 0.4, b1)
+    rect("met4", -0.4, a0, 0.4, b1)
+    rect("met4", -0.4, a0, span, a1)
+
+
+def halves(a, b, fingers):
+    """ABBA left of the axis and its mirror BAAB right of it, a dummy at each end."""
+    quarter = fingers // 4
+    return [(None, 1), (a, quarter), (b, 2 * quarter), (a, quarter), (b, quarter), (a, 2 * quarter), (b, quarter), (None, 1)]
+
+
+def input_stage():
+    """Input NMOS below, PMOS partners above, the output lines between them."""
+    w = FINGER_W
+    near, far = (-1.5, -0.9), (-2.5, -1.9)
+    outer_n, shared, outer_p = (4.0, 5.5), (5.9, 7.4), (7.8, 9.3)
+
+    # draw the input NMOS: gates below, sources down to VSS, drains up to the output lines
+    n = Row(-(INPUT_FINGERS + 1) * (INPUT_L + 0.33), 0.0, INPUT_L, w, halves("INP", "INN", INPUT_FINGERS), "n")
+    for k in range(n.fingers + 1):
+        x = n.strip(k)
+        if k % 2 or k in (0, n.fingers):
+            n.run(x, w - 0.1, -3.0)
+        else:
+            cut = 4.3 if (x < 0) == (n.group(k) == "INP") else 6.2
+            n.run(x, 0.1, cut + 0.16, cut)
+    for net in ("INP", "INN"):
+        for x in n.gates(net):
+            n.pad(x, -1.2 if (x < 0) == (net == "INP") else -2.2)
+    n.tie_dummies(-3.0)
+    lines(64.0, [near, far])
+    crossover(far, near)
+    rect("met1", -60.0, -6.6, 60.0, -3.0)
+    ring(-59.3, -3.0, 59.3, 3.0, "p")
+
+    # draw the PMOS partners mirrored in y: gates above, sources up to VDD, drains down
+    edge = 13.1
+    p = Row(-(PARTNER_FINGERS + 1) * (PARTNER_L + 0.33), edge, PARTNER_L, w, halves("gpp", "gpn", PARTNER_FINGERS), "p", flip=True)
+    for k in range(p.fingers + 1):
+        x = p.strip(k)
+        if k % 2 or k in (0, p.fingers):
+            p.run(x, w - 0.1, -3.0)
+        else:
+            cut = edge - (9.0 if (x < 0) == (p.group(k) == "gpp") else 7.1)
+            p.run(x, 0.1, cut + 0.16, cut)
+    for net in ("gpp", "gpn"):
+        for x in p.gates(net):
+            p.pad(x, -1.2 if (x < 0) == (net == "gpp") else -2.2)
+    p.tie_dummies(-3.0)
+    lines(86.0, [(edge + 0.9, edge + 1.5), (edge + 1.9, edge + 2.5)])
+    crossover((edge + 0.9, edge + 1.5), (edge + 1.9, edge + 2.5))
+    rect("met1", -84.0, edge + 3.0, 84.0, edge + 6.6)
+    ring(-83.3, edge - w - 1.0, 83.3, edge + 3.0, "n", metal="lrt")
+
+    # join the output lines: o1p is on the outer lines left of the axis and on the shared one right of it
+    lines(84.0, [outer_n, shared, outer_p])
+    crossover(outer_n, shared)
+    for sign in (-1, 1):
+        for x in (6, 15, 25, 35, 45, 55, 65, 75):
+            rect("met3", sign * x - 1.0, outer_n[0], sign * x + 1.0, outer_p[1])
+            via("met2", "met3", sign * x - 1.0, outer_n[0], sign * x + 1.0, outer_n[1])
+            via("met2", "met3", sign * x - 1.0, outer_p[0], sign * x + 1.0, outer_p[1])
+
+
+def mim(sign, inner, bottom, unit):
+    """Four units on one met3 bottom plate under one met4 top plate; returns the plate as a box."""
+    size = 2 * unit + 2.0
+    x0 = inner if sign > 0 else -inner - size
+    rect("met3", x0, bottom, x0 + size, bottom + size)
+    for i in (0, 1):
+        for j in (0, 1):
+            cx, cy = x0 + 0.5 + i * (unit + 1.0), bottom + 0.5 + j * (unit + 1.0)
+            rect("capm", cx, cy, cx + unit, cy + unit)
+            cuts("via3", cx + 0.35, cy + 0.35, cx + unit - 0.35, cy + unit - 0.35, pitch=1.2)
+    rect("met4", x0 + 0.7, bottom + 0.7, x0 + size - 0.7, bottom + size - 0.7)
+    return db.DBox(x0, bottom, x0 + size, bottom + size)
+
+
+def magic_resistors(cells):
+    """Draw poly resistor cells with the kit's Magic procedure and read them in; cells: name to (length, bars)."""
+    folder = BUILD / "layout-resistors"
+    folder.mkdir(parents=True, exist_ok=True)
+    # Magic's load paints over a cell left by an earlier run, so clear those first.
+    for name in cells:
+        for old in folder.glob(f"{name}.*"):
+            old.unlink()
+    spec = " ".join(f"{name} {length:g} {bars}" for name, (length, bars) in cells.items())
+    print(f"magic: res_high_po cells {spec}")
+    with open(folder / "magic.log", "w") as log:
+        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(KIT / "magic" / "sky130A.magicrc"),
+                        str(ROOT / "layout" / "kilna_resistors.tcl")],
+                       cwd=folder, env=dict(os.environ, KILNA_RESISTORS=spec), check=True, stdout=log, stderr=log)
+    for name in cells:
+        layout.read(str(folder / f"{name}.gds"))
+
+
+def resistor(cell, x, y):
+    """Place a cell drawn by Magic; returns its met1 heads, lowest first and left first."""
+    source = layout.cell(cell)
+    top.insert(db.DCellInstArray(source.cell_index(), db.DTrans(db.DVector(x, y))))
+    number, purpose = LAYERS["met1.drawing"]
+    heads = [shape.dbox.moved(x, y) for shape in source.shapes(layout.layer(number, purpose)).each()]
+    return sorted(heads, key=lambda box: (box.bottom, box.left))
+
+
+def passives():
+    """MIM group above the PMOS, each resistor pair side by side on the axis between its columns."""
+    inner = 9.5
+    magic_resistors({"kilna_rf": (RF_LENGTH, 2), "kilna_rp": (RP_LENGTH, 2), "kilna_rb": (RB_LENGTH, 2)})
+    rf = resistor("kilna_rf", 0, 25.5 + RF_LENGTH / 2)
+    rp = resistor("kilna_rp", 0, 80.0)
+    rb = resistor("kilna_rb", 0, 103.0)
+    places = {}
+    for sign, side in ((-1, "P"), (1, "N")):
+        rf_low, rf_high = [h for h in rf if h.center().x * sign > 0]
+        rp_low, _ = [h for h in rp if h.center().x * sign > 0]
+        rb_low, _ = [h for h in rb if h.center().x * sign > 0]
+        cf = mim(sign, inner, 22.0, CF_UNIT)
+        cc = mim(sign, inner, 70.5, CC_UNIT)
+        outer = cc.left if sign < 0 else cc.right
+
+        # feed RF from the output riser, and RF to the feedback capacitor's bottom plate
+        via("met1", "met3", rf_low.left, rf_low.bottom, rf_low.right, rf_low.top)
+        rect("met3", sign * 7.0, rf_low.bottom, rf_low.center().x, rf_low.top)
+        rect("met3", sign * 5.0, 4.0, sign * 7.0, rf_low.top)
+        via("met1", "met3", rf_high.left, rf_high.bottom, rf_high.right, rf_high.top)
+        rect("met3", sign * inner, rf_high.bottom, rf_high.center().x, rf_high.top)
+
+        # tie the coupling capacitor's bottom plate to Rp and down to the PMOS gate line
+        via("met1", "met3", rp_low.left, rp_low.bottom, rp_low.right, rp_low.top)
+        rect("met3", sign * inner, rp_low.bottom, rp_low.center().x, rp_low.top)
+        rect("met3", sign * 58.0, 14.0, sign * 60.0, cc.bottom)
+        via("met2", "met3", sign * 58.0, 14.0, sign * 60.0, 14.6)
+
+        # tie its top plate to Rb and down to the NMOS gate line
+        via("met1", "met4", rb_low.left, rb_low.bottom, rb_low.right, rb_low.top)
+        rect("met4", sign * (inner + 0.7), rb_low.bottom, rb_low.center().x, rb_low.top)
+        rect("met4", sign * 62.0, -1.5, sign * 64.0, 97.0)
+        rect("met4", sign * 62.0, 95.0, outer - sign * 0.7, 97.0)
+        via("met2", "met4", sign * 62.0, -1.5, sign * 64.0, -0.9)
+        places[f"IN{side}"] = ("met4", sign * 63.0, 40.0)
+        places[f"IN{side}_FB"] = ("met4", cf.center().x, cf.center().y)
+
+    # join the shared ends of Rb and of Rp
+    for name, (a, b) in (("vcmfb", rp[2:]), ("vb_in", rb[2:])):
+        rect("met1", a.left, a.bottom, b.right, a.top)
+        places[name] = ("met1", 0.0, a.center().y)
+    return places
+
+
+def chain(bars):
+    """Series links of one sense resistor over its bars, entered at the first bar's top: (at top, a, b)."""
+    return [(k % 2 == 1, a, b) for k, (a, b) in enumerate(zip(bars, bars[1:]))]
+
+
+def cmfb():
+    """Input pair over its tail device, loads to the right, the sense resistors below."""
+    assert PAIR_NF % 4 == 0, "the pair's common centroid needs a multiple of 4 fingers a device"
+    wp, wt = PAIR_W / PAIR_NF, TAIL_W / TAIL_NF
+    edge = -10.1
+    dia, drive = (-9.3, -8.8), (-8.4, -7.9)
+    gate_lines = {"cm": (-13.6, -13.0), "vcm_ref": (-14.6, -14.0)}
+    tail = (-15.8, -15.1)
+
+    # draw the input pair, XMis outside and XMir inside, sources down to the tail strap
+    pair = Row(-PAIR_NF * (PAIR_L + 0.33), edge - wp, PAIR_L, wp,
+               [("is", PAIR_NF // 2), ("ir", PAIR_NF), ("is", PAIR_NF // 2)], "n")
+    for k in range(pair.fingers + 1):
+        x = pair.strip(k)
+        if k % 2 == 0:
+            pair.run(x, wp - 0.1, tail[1] - pair.y0)
+        else:
+            cut = sum(dia if pair.group(k) == "is" else drive) / 2 - pair.y0
+            pair.run(x, 0.1, cut + 0.16, cut)
+    for device, net in GATES.items():
+        for x in pair.gates(device):
+            pair.pad(x, sum(gate_lines[net]) / 2 - pair.y0)
+    rect("met1", pair.strip(0) - 0.13, tail[0], pair.strip(pair.fingers) + 0.13, tail[1])
+    rect("met2", -30.0, gate_lines["vcm_ref"][0], pair.strip(pair.fingers), gate_lines["vcm_ref"][1])
+    rect("met2", pair.strip(0), gate_lines["cm"][0], pair.strip(pair.fingers), gate_lines["cm"][1])
+
+    # draw the tail device below, drains up to the tail strap
+    tail_row = Row(-TAIL_NF / 2 * (TAIL_L + 0.33), -18.3, TAIL_L, wt, [("vb_cmfb", TAIL_NF)], "n")
+    for k in range(tail_row.fingers + 1):
+        x = tail_row.strip(k)
+        if k % 2 == 0:
+            tail_row.run(x, wt - 0.1, -3.0)
+        else:
+            tail_row.run(x, 0.1, tail[0] - tail_row.y0)
+    for x in tail_row.gates("vb_cmfb"):
+        tail_row.pad(x, -1.2)
+    rect("met2", -30.0, -19.8, tail_row.gates("vb_cmfb")[-1] + 0.2, -19.2)
+    ring(-27.8, -21.3, 27.8, -7.1, "p", metal="lrbt")
+
+    # draw the PMOS loads side by side and the pull-up beside them, every strip going up
+    half = ["VDD" if k % 2 == 0 else None for k in range(LOAD_NF + 1)]
+    load_nets = [net or "dia" for net in reversed(half)] + [net or "drive" for net in half[1:]]
+    loads = Row(32.0, edge - LOAD_W / LOAD_NF, LOAD_L, LOAD_W / LOAD_NF, [("dia", 2 * LOAD_NF)], "p")
+    off = Row(loads.strip(loads.fingers) + 1.5, edge - OFF_W / OFF_NF, OFF_L, OFF_W / OFF_NF, [("en_i", OFF_NF)], "p")
+    off_nets = ["VDD" if k % 2 == 0 else "drive" for k in range(OFF_NF + 1)]
+    for row, nets in ((loads, load_nets), (off, off_nets)):
+        for k, net in enumerate(nets):
+            if net == "VDD":
+                row.run(row.strip(k), 0.1, -7.6 - row.y0)
+            else:
+                cut = sum(dia if net == "dia" else drive) / 2 - row.y0
+                row.run(row.strip(k), 0.1, cut + 0.16, cut)
+        for x in row.gates(row.groups[0][0]):
+            row.pad(x, -1.2)
+    right = off.strip(off.fingers) + 1.2
+    load_gate = (loads.y0 - 1.5, loads.y0 - 0.9)
+    rect("met2", 30.8, load_gate[0], loads.gates("dia")[-1] + 0.2, load_gate[1])
+    rect("met2", off.gates("en_i")[0] - 0.2, load_gate[0], right + 2.0, load_gate[1])
+    via("met2", "met3", 30.8, dia[0], 31.4, dia[1])
+    via("met2", "met3", 30.8, load_gate[0], 31.4, load_gate[1])
+    rect("met3", 30.8, load_gate[0], 31.4, dia[1])
+    ring(30.5, loads.y0 - 2.0, right, -7.6, "n", metal="lrbt")
+    rect("met2", pair.strip(0), dia[0], right - 0.3, dia[1])
+    rect("met2", -30.0, drive[0], right - 0.3, drive[1])
+
+    # feed the loads' ring from the VDD strap, down the right edge
+    rect("met1", 84.0, 16.1, 86.5, 19.7)
+    via("met1", "met4", 84.5, 16.1, 86.5, 19.7)
+    rect("met4", 84.5, -11.5, 86.5, 19.7)
+    rect("met4", right, -11.5, 86.5, -10.5)
+    via("met1", "met4", right, -11.5, right + 0.5, -10.5)
+
+    # draw the sense resistors as equal segments in series, interleaved, a dummy at each end
+    magic_resistors({"kilna_rs": (SENSE_LENGTH / SENSE_SEGMENTS, 2 * SENSE_SEGMENTS + 2)})
+    heads = resistor("kilna_rs", 0, -35.05)
+    bars = len(heads) // 2
+    low, high = heads[:bars], heads[bars:]
+    pattern = ("PNNPNPPN" * SENSE_SEGMENTS)[:2 * SENSE_SEGMENTS]
+    p_bars = [j + 1 for j, side in enumerate(pattern) if side == "P"]
+    n_bars = [j + 1 for j, side in enumerate(pattern) if side == "N"][::-1]
+
+    # link the segments on met2, the P links on the outer track of each end and the N links on the inner one
+    for links, outer in ((chain(p_bars), True), (chain(n_bars), False)):
+        for at_top, a, b in links:
+            head_a, head_b = (high if at_top else low)[a], (high if at_top else low)[b]
+            y = head_a.top - 0.45 if outer == at_top else head_a.bottom + 0.45
+            for head in (head_a, head_b):
+                rect("via", head.center().x - 0.075, y - 0.075, head.center().x + 0.075, y + 0.075)
+            rect("met2", min(head_a.left, head_b.left) + 0.455, y - 0.25, max(head_a.right, head_b.right) - 0.455, y + 0.25)
+
+    # bring o1p and o1n down the edges to the first segments, and join the last ones (cm)
+    for bar in (p_bars[0], p_bars[-1], n_bars[0], n_bars[-1]):
+        via("met1", "met3", high[bar].left, high[bar].bottom, high[bar].right, high[bar].top)
+    first_p, first_n = high[p_bars[0]], high[n_bars[0]]
+    rect("met3", -82.5, first_p.bottom, first_p.right, first_p.top)
+    rect("met3", first_n.left, first_n.bottom, 82.5, first_n.top)
+    for sign in (-1, 1):
+        rect("met3", sign * 80.5, first_p.bottom, sign * 82.5, 5.5)
+        via("met2", "met3", sign * 80.5, 4.0, sign * 82.5, 5.5)
+    a, b = high[n_bars[-1]], high[p_bars[-1]]
+    rect("met3", a.left, a.bottom, b.right, a.top)
+    rect("met3", -4.3, a.bottom, -3.7, gate_lines["cm"][1])
+
+    # drop cm onto its gate line: a single via, the only path from the sense resistors to those gates
+    via("met2", "met3", -4.3, gate_lines["cm"][0], -3.7, gate_lines["cm"][1])
+
+    # tie both dummies' ends to the ring above
+    for bar in (0, bars - 1):
+        rect("met1", low[bar].left, low[bar].bottom, low[bar].right, -21.3)
+
+    return {
+        "o1p": ("met3", -81.5, 0.0),
+        "o1n": ("met3", 81.5, 0.0),
+        "vcm_ref": ("met2", -29.5, sum(gate_lines["vcm_ref"]) / 2),
+        "vb_cmfb": ("met2", -29.5, -19.5),
+        "en_i": ("met2", right + 1.5, sum(load_gate) / 2),
+        "vcmfb_drive": ("met2", -29.5, sum(drive) / 2),
+    }
+
+
+def main():
+    BUILD.mkdir(exist_ok=True)
+    print("drawing the input stage")
+    input_stage()
+    print("drawing the capacitors and resistors")
+    places = passives()
+    print("drawing the common-mode feedback")
+    places.update(cmfb())
+
+    # label every port on metal of its own net
+    places.update({"VDD": ("met1", 0.0, 18.0), "VSS": ("met1", 0.0, -5.0)})
+    for name, (layer, x, y) in places.items():
+        label(layer, name, x, y)
+
+    out = BUILD / "kilna_core.gds"
+    layout.write(str(out))
+    box = top.dbbox()
+    print(f"wrote {out.relative_to(ROOT)}, {box.width():.1f} x {box.height():.1f} um, {len(places)} ports")
+
+
+if __name__ == "__main__":
+    main()
