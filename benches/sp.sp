@@ -20,7 +20,7 @@ Xdut vdd 0 inp inn out en iref kilna
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-sp lin 991 0.1e9 10e9 0
+sp lin 199 0.1e9 10e9 0
 wrdata sp.txt s_1_1 s_1_2 s_1_3 s_2_1 s_2_2 s_2_3 s_3_1 s_3_2 s_3_3
 .endc
 .end

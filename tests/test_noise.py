@@ -87,6 +87,25 @@ def test_contributions_sum_each_instance_once(tmp_path):
     assert shares == pytest.approx({"xdut.xpair.xmnp": 4e-17, "xdut.xpair.xmpp": 1e-17, "xdut.xfb.xrfp": 2.5e-17})
 
 
+def test_an_extraction_is_summed_by_kind(tmp_path):
+    path = tmp_path / "contributions.txt"
+    path.write_text("onoise_spectrum = 1e-16\n"
+                    "onoise.m.xdut.xcore.x3.msky130_fd_pr__nfet_01v8 = 2e-17\n"
+                    "onoise.m.xdut.xcore.x3.msky130_fd_pr__nfet_01v8.id = 2e-17\n"
+                    "onoise.m.xdut.xcore.x7.msky130_fd_pr__nfet_01v8 = 1e-17\n"
+                    "onoise.m.xdut.xcore.x8.msky130_fd_pr__pfet_01v8 = 4e-17\n"
+                    "onoise_r.xdut.xcore.x94.x0.rbody = 3e-18\n"
+                    "onoise_r.xdut.xcore.x95.x0.rhead = 1e-18\n"
+                    "onoise_r.xdut.xcore.rw12 = 5e-18\n"
+                    "onoise_r.xdut.xcore.rw12_thermal = 5e-18\n"
+                    "onoise_r.xdut.xcore.rw13 = 2e-18\n"
+                    "onoise.m.xdut.xdiso.xm1.msky130_fd_pr__nfet_01v8 = 6e-18\n")
+    total, shares = noise.contributions(path)
+    assert shares == pytest.approx({"xdut.xcore nfet fingers": 3e-17, "xdut.xcore pfet fingers": 4e-17,
+                                    "xdut.xcore poly resistors": 4e-18, "xdut.xcore wiring": 7e-18,
+                                    "xdut.xdiso.xm1": 6e-18})
+
+
 def test_contributions_without_the_total_fail(tmp_path):
     path = tmp_path / "contributions.txt"
     path.write_text("".join(line for line in (CASES / "contributions.txt").open() if "onoise_spectrum" not in line))

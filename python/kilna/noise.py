@@ -45,8 +45,19 @@ def parameters(conductance, susceptance, factor):
     return first + 2 * resistance * conductance_opt, resistance, conductance_opt, susceptance_opt
 
 
-CONTRIBUTION = re.compile(r"^onoise(?:\.m|_r)\.(\S+)\.(msky130_fd_pr__[np]fet_\w+|rbody|rhead) = (\S+)$")
+CONTRIBUTION = re.compile(r"^onoise(?:\.m|_r)\.(\S+)\.(msky130_fd_pr__([np]fet)_\w+|rbody|rhead) = (\S+)$")
+WIRING = re.compile(r"^onoise_r\.(\S+)\.rw\d+ = (\S+)$")
+NUMBERED = re.compile(r"^(\S+?)(?:\.x\d+)+$")
 PART = re.compile(r"^(?:onoise[._]\S+|frequency|inoise_spectrum|onoise_spectrum|inoise_total|onoise_total) = \S+$")
+
+
+def group(instance, kind):
+    """The name a contribution is listed under. An extraction numbers its devices (x12, x94.x0)
+    and splits them per finger, so those are summed by kind under the extracted cell."""
+    numbered = NUMBERED.match(instance)
+    if not numbered:
+        return instance
+    return f"{numbered[1]} {kind}"
 
 
 def contributions(path):
@@ -66,7 +77,13 @@ def contributions(path):
             continue
         match = CONTRIBUTION.match(line)
         if match:
-            shares[match[1]] = shares.get(match[1], 0.0) + float(match[3])
+            name = group(match[1], f"{match[3]} fingers" if match[3] else "poly resistors")
+            shares[name] = shares.get(name, 0.0) + float(match[4])
+            continue
+        match = WIRING.match(line)
+        if match:
+            name = f"{match[1]} wiring"
+            shares[name] = shares.get(name, 0.0) + float(match[2])
     if total is None or total <= 0:
         raise ValueError(f"{path} has no onoise_spectrum")
     if not shares:
