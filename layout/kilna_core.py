@@ -103,9 +103,13 @@ class Row:
     Heights are local: 0 is the diffusion's near edge and they grow away from the gates' side.
     """
 
-    def __init__(self, x0, y0, length, width, groups, kind, flip=False):
-        """groups: (gate net, fingers) from left to right, None for a dummy; flip puts the gates above."""
+    def __init__(self, x0, y0, length, width, groups, kind, flip=False, rows=1, dense=False):
+        """groups: (gate net, fingers) from left to right, None for a dummy; flip puts the gates above.
+
+        rows is the number of contact rows on each gate bar; dense contacts the bar on every strip, not every other one.
+        """
         self.x0, self.y0, self.length, self.width, self.flip = x0, y0, length, width, flip
+        self.rows, self.dense = rows, dense
         self.pitch = snap(length + 0.33)
         self.groups = [(net, count) for net, count in groups if count]
         self.fingers = sum(count for _, count in self.groups)
@@ -170,17 +174,23 @@ class Row:
                     self.box("licon1", x - 0.085, g, x + 0.085, g + 0.17)
             else:
                 places = [self.strip(k) for k in fingers if (k - start) % 2 == 1] or [self.finger(start)]
+                spots = [self.strip(k) for k in fingers if k > start] if self.dense and count > 1 else places
                 g = self.gap
+                depth = g + 0.17 + 0.34 * (self.rows - 1)
                 for k in fingers:
                     self.box("poly", self.finger(k) - half, -g + 0.08, self.finger(k) + half, w + 0.13)
-                x0 = min(self.finger(start) - half, places[0] - 0.165)
-                x1 = max(self.finger(start + count - 1) + half, places[-1] + 0.165)
-                self.box("poly", x0, -g - 0.25, x1, -g + 0.08)
-                self.box("npc", places[0] - 0.185, -g - 0.27, places[-1] + 0.185, -g + 0.1)
-                self.box("li1", places[0] - 0.165, -g - 0.17, places[-1] + 0.165, -g)
+                x0 = min(self.finger(start) - half, spots[0] - 0.165)
+                x1 = max(self.finger(start + count - 1) + half, spots[-1] + 0.165)
+                # A bar of several rows comes to 0.075 um of the diffusion, because the stub is in every finger's gate path.
+                self.box("poly", x0, -depth - 0.08, x1, -g + 0.08 if self.rows == 1 else -0.075)
+                self.box("npc", spots[0] - 0.185, -depth - 0.1, spots[-1] + 0.185, -g + 0.1)
+                self.box("li1", spots[0] - 0.165, -depth - (0.08 if self.rows > 1 else 0), spots[-1] + 0.165, -g)
+                for x in spots:
+                    for row in range(self.rows):
+                        self.box("licon1", x - 0.085, -g - 0.17 - 0.34 * row, x + 0.085, -g - 0.34 * row)
                 for x in places:
-                    self.box("licon1", x - 0.085, -g - 0.17, x + 0.085, -g)
-                    self.box("mcon", x - 0.085, -g - 0.17, x + 0.085, -g)
+                    for row in range(self.rows):
+                        self.box("mcon", x - 0.085, -g - 0.17 - 0.36 * row, x + 0.085, -g - 0.36 * row)
             self.contacts.append((net, places))
             start += count
 
@@ -234,19 +244,36 @@ def lines(reach, bands, gap=0.3):
         rect("met2", gap, y0, reach, y1)
 
 
-def crossover(low, high, span=3.0):
+def crossover(low, high, span=3.0, neck=0.4):
     """Swap two split lines at the axis: left low to right high on met3, left high to right low on met4."""
     (a0, a1), (b0, b1) = low, high
     via("met2", "met3", -span, a0, -1.0, a1)
     via("met2", "met3", 1.0, b0, span, b1)
-    rect("met3", -span, a0, 0.4, a1)
-    rect("met3", -0.4, a0, 0.4, b1)
-    rect("met3", -0.4, b0, span, b1)
+    rect("met3", -span, a0, neck, a1)
+    rect("met3", -neck, a0, neck, b1)
+    rect("met3", -neck, b0, span, b1)
     via("met2", "met4", -span, b0, -1.0, b1)
     via("met2", "met4", 1.0, a0, span, a1)
-    rect("met4", -span, b0, 0.4, b1)
-    rect("met4", -0.4, a0, 0.4, b1)
-    rect("met4", -0.4, a0, span, a1)
+    rect("met4", -span, b0, neck, b1)
+    rect("met4", -neck, a0, neck, b1)
+    rect("met4", -neck, a0, span, a1)
+
+
+def strap(x0, x1, line, band, pitch=2.4):
+    """Met3 and met4 over band from x0 to x1, tied by via columns to the met2 line below."""
+    lo, hi = min(x0, x1), max(x0, x1)
+    rect("met3", lo, band[0], hi, band[1])
+    rect("met4", lo, band[0], hi, band[1])
+
+    # alternate via2 and via3 columns along it, counted from x0 so that mirrored straps match
+    step = pitch / 2 if x1 > x0 else -pitch / 2
+    for i in range(int((hi - lo - 0.6) / (pitch / 2)) + 1):
+        x = x0 + 0.3 * step / abs(step) + i * step
+        left, right = sorted((x, x + 0.2 * step / abs(step)))
+        if i % 2 == 0:
+            cuts("via2", left, max(line[0], band[0]) + 0.085, right, min(line[1], band[1]) - 0.085)
+        else:
+            cuts("via3", left, band[0] + 0.09, right, band[1] - 0.09)
 
 
 def halves(a, b, fingers):
@@ -258,11 +285,13 @@ def halves(a, b, fingers):
 def input_stage():
     """Input NMOS below, PMOS partners above, the output lines between them."""
     w = FINGER_W
-    near, far = (-1.5, -0.9), (-2.5, -1.9)
+    near, far = (-1.4, -0.35), (-3.1, -2.3)
+    near_strap, far_strap = (-1.2, -0.35), (-5.1, -2.7)
     outer_n, shared, outer_p = (4.0, 5.5), (5.9, 7.4), (7.8, 9.3)
 
     # draw the input NMOS: gates below, sources down to VSS, drains up to the output lines
-    n = Row(-(INPUT_FINGERS + 1) * (INPUT_L + 0.33), 0.0, INPUT_L, w, halves("INP", "INN", INPUT_FINGERS), "n")
+    n = Row(-(INPUT_FINGERS + 1) * (INPUT_L + 0.33), 0.0, INPUT_L, w, halves("INP", "INN", INPUT_FINGERS), "n",
+            rows=2, dense=True)
     for k in range(n.fingers + 1):
         x = n.strip(k)
         if k % 2 or k in (0, n.fingers):
@@ -272,16 +301,25 @@ def input_stage():
             n.run(x, 0.1, cut + 0.16, cut)
     for net in ("INP", "INN"):
         for x in n.gates(net):
-            n.pad(x, -1.2 if (x < 0) == (net == "INP") else -2.2)
+            n.pad(x, -2.55 if (x < 0) == (net == "INP") else -1.0)
     n.tie_dummies(-3.0)
-    lines(64.0, [near, far])
-    crossover(far, near)
+
+    # strap the gate lines, the far one fed by the pin's riser at its outer end
+    # The lines stay 0.9 um apart, their straps 1.5 um apart and off the VSS strap,
+    # because their coupling adds to the input capacitance.
+    lines(61.4, [near])
+    lines(68.0, [far])
+    for sign in (-1, 1):
+        strap(sign * 4.0, sign * 61.4, near, near_strap)
+        strap(sign * 4.0, sign * 68.0, far, far_strap)
+    crossover(far_strap, near_strap, span=4.0, neck=0.6)
     rect("met1", -60.0, -6.6, 60.0, -3.0)
     ring(-59.3, -3.0, 59.3, 3.0, "p")
 
     # draw the PMOS partners mirrored in y: gates above, sources up to VDD, drains down
     edge = 13.1
-    p = Row(-(PARTNER_FINGERS + 1) * (PARTNER_L + 0.33), edge, PARTNER_L, w, halves("gpp", "gpn", PARTNER_FINGERS), "p", flip=True)
+    p = Row(-(PARTNER_FINGERS + 1) * (PARTNER_L + 0.33), edge, PARTNER_L, w, halves("gpp", "gpn", PARTNER_FINGERS), "p",
+            flip=True, rows=2, dense=True)
     for k in range(p.fingers + 1):
         x = p.strip(k)
         if k % 2 or k in (0, p.fingers):
@@ -291,18 +329,23 @@ def input_stage():
             p.run(x, 0.1, cut + 0.16, cut)
     for net in ("gpp", "gpn"):
         for x in p.gates(net):
-            p.pad(x, -1.2 if (x < 0) == (net == "gpp") else -2.2)
+            p.pad(x, -2.55 if (x < 0) == (net == "gpp") else -1.0)
     p.tie_dummies(-3.0)
-    lines(86.0, [(edge + 0.9, edge + 1.5), (edge + 1.9, edge + 2.5)])
-    crossover((edge + 0.9, edge + 1.5), (edge + 1.9, edge + 2.5))
-    rect("met1", -84.0, edge + 3.0, 84.0, edge + 6.6)
+
+    # widen their gate lines, the far one fed by Cc
+    # These lines are not strapped: through Cc their capacitance loads the input, and their resistance costs less noise.
+    p_near, p_far = (edge + 0.35, edge + 1.4), (edge + 2.3, edge + 3.1)
+    lines(83.5, [p_near, p_far])
+    crossover(p_near, p_far, span=4.0, neck=0.6)
+    rect("met1", -84.0, edge + 3.0, 84.0, edge + 8.0)
     ring(-83.3, edge - w - 1.0, 83.3, edge + 3.0, "n", metal="lrt")
 
     # join the output lines: o1p is on the outer lines left of the axis and on the shared one right of it
     lines(84.0, [outer_n, shared, outer_p])
     crossover(outer_n, shared)
     for sign in (-1, 1):
-        for x in (6, 15, 25, 35, 45, 55, 65, 75):
+        # keep the joins clear of the input pins' risers at 62 to 68
+        for x in (6, 15, 25, 35, 45, 55, 70, 75):
             rect("met3", sign * x - 1.0, outer_n[0], sign * x + 1.0, outer_p[1])
             via("met2", "met3", sign * x - 1.0, outer_n[0], sign * x + 1.0, outer_n[1])
             via("met2", "met3", sign * x - 1.0, outer_p[0], sign * x + 1.0, outer_p[1])
@@ -372,19 +415,24 @@ def passives():
         via("met1", "met3", rf_high.left, rf_high.bottom, rf_high.right, rf_high.top)
         rect("met3", sign * inner, rf_high.bottom, rf_high.center().x, rf_high.top)
 
-        # tie the coupling capacitor's bottom plate to Rp and down to the PMOS gate line
+        # tie the coupling capacitor's bottom plate to Rp and down to the PMOS gate line, on met3 and met4
         via("met1", "met3", rp_low.left, rp_low.bottom, rp_low.right, rp_low.top)
         rect("met3", sign * inner, rp_low.bottom, rp_low.center().x, rp_low.top)
-        rect("met3", sign * 58.0, 14.0, sign * 60.0, cc.bottom)
-        via("met2", "met3", sign * 58.0, 14.0, sign * 60.0, 14.6)
+        via("met2", "met3", sign * 57.2, 15.4, sign * 61.6, 16.2)
+        rect("met3", sign * 57.2, 15.4, sign * 61.6, cc.bottom)
+        rect("met4", sign * 57.2, 17.0, sign * 61.6, cc.bottom - 1.0)
+        for y in range(20, int(cc.bottom) - 2, 4):
+            cuts("via3", sign * 57.5, y, sign * 61.3, y + 0.2)
 
         # tie its top plate to Rb and down to the NMOS gate line
         via("met1", "met4", rb_low.left, rb_low.bottom, rb_low.right, rb_low.top)
         rect("met4", sign * (inner + 0.7), rb_low.bottom, rb_low.center().x, rb_low.top)
-        rect("met4", sign * 62.0, -1.5, sign * 64.0, 97.0)
+        rect("met4", sign * 62.0, -5.1, sign * 68.0, 97.0)
+        rect("met3", sign * 62.0, 18.6, sign * 68.0, cc.bottom - 1.2)
+        for y in range(20, int(cc.bottom) - 2, 4):
+            cuts("via3", sign * 62.3, y, sign * 67.7, y + 0.2)
         rect("met4", sign * 62.0, 95.0, outer - sign * 0.7, 97.0)
-        via("met2", "met4", sign * 62.0, -1.5, sign * 64.0, -0.9)
-        places[f"IN{side}"] = ("met4", sign * 63.0, 40.0)
+        places[f"IN{side}"] = ("met4", sign * 65.0, 40.0)
         places[f"IN{side}_FB"] = ("met4", cf.center().x, cf.center().y)
 
     # join the shared ends of Rb and of Rp
