@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of kilna was reviewed by reading and hand calculation before any sizing, and reviewed again later. Each finding below was a concrete failing case, and the plan was changed to remove it. The figures in the last column come from ``signoff run signoff/kilna.toml`` on the schematic with estimated wire loads, at the corner named. No layout is drawn yet, so none is extracted.
+The plan of kilna was reviewed by reading and hand calculation before any sizing, and reviewed again later. Each finding below was a concrete failing case, and the plan was changed to remove it. The figures in the last column come from ``signoff run signoff/kilna.toml`` at commit 4302a5b, with kilna_core simulated from its capacitance extraction and the other blocks from their schematics with estimated wire loads, at the corner named, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -16,54 +16,105 @@ The plan of kilna was reviewed by reading and hand calculation before any sizing
      - After EN rises the input gates recharge through Rb into the bench's input DC blocks. With 10 kohm and 100 pF they are still 85 mV short at 2 us, while a start-up figure on the output common mode alone read settled.
      - serious
      - Rb is 5 kohm, every bench uses 50 pF input blocks, and the start-up figure needs both the o1 common mode within 20 mV of vcm_ref and the core's supply current within 2% of its final value.
-     - startup bench at every corner: 2.9 us at tt, 3.3 us at ss_hot (limit 5 us). The run with 1 nF blocks for the datasheet's wake-up time has not been made yet.
+     - startup bench at every corner: 2.96 us at tt, 3.37 us at ss_cold (limit 5 us). The run with 1 nF blocks for the datasheet's wake-up time has not been made yet.
    * - DR2
      - A dominant-pole capacitor on vcmfb large enough for phase margin (270 to 900 pF) slews too slowly for start-up, and a practical one gives 12 to 38 degrees.
      - serious
      - No capacitor on vcmfb. The PMOS-gate couplings seen through Rp integrate the amplifier's current.
-     - stb bench at every corner: phase margin 57.6 deg (ss_cold) to 60.9 deg, unity gain at 5 to 16 MHz, below the plan's 60 to 100 MHz because the CMFB amplifier runs at 50 uA with long input devices.
+     - stb bench at every corner: phase margin 56.0 deg (ff_cold) to 62.5 deg, and 54.5 deg at ss_hot with -20 C (project row cmfb_pm_cold_low_r). Unity gain falls at 5 to 16 MHz, below the plan's 60 to 100 MHz, because the CMFB amplifier runs at 50 uA with long input devices.
    * - DR3
      - The second stage's noise referred to the input was two to four times its budget, taking the noise figure to 4.6 to 5.1 dB at ss_hot after extraction.
      - serious
      - First-stage gain near 14, second stage at 2.4 mA with a wider pair (48 um), PMOS-gate coupling of 5 pF.
-     - noise bench at every corner, with the largest contributions listed at 0.4, 1 and 1.4 GHz: 3.13 dB at tt and 3.58 dB at ss_hot on the schematic. kilna_diso gives 16% of the output noise at tt and 0.4 GHz, and 19% at ss_hot and 1.4 GHz.
+     - noise bench at every corner, with the largest contributions listed at 0.4, 1 and 1.4 GHz: 3.14 dB at tt and 4.25 dB at ss_hot with the core's c extraction, 4.59 dB at ss_hot with its rc extraction (signoff/kilna_rc.toml). The second stage's pair and mirror give about 17% of the output noise at ss_hot and 1 GHz.
    * - DR4
      - A 1.4 mA follower needed a gm/Id of 25 for -5 dB into 50 ohm, and the o2 pole near 1.45 GHz took Ssd21 at ss_hot down to 12.6 dB.
      - serious
      - Follower at 3 mA and W = 120 um, o2 pole near 3 GHz, Ssd21 budgeted at ss_hot and 1.4 GHz.
-     - sp bench at every corner: least Ssd21 over the band 22.9 dB (ff_cold), 23.3 dB at ss_hot.
+     - sp bench at every corner: least Ssd21 over the band 19.4 dB (ss_hot), 22.4 dB at tt.
    * - DR5
      - The main rows' -30 dBm tone sat above the compression point, so the transient gain read 2 to 3 dB low.
      - moderate
      - The tone is -40 dBm, 3 us after EN.
-     - tran bench at every corner: 24.4 dB at tt against Ssd21 of 24.5 dB at 1 GHz in the same run. p1db bench at tt: -30.1 dBm.
+     - tran bench at every corner: 23.6 dB at tt, 20.8 dB at ss_hot. p1db bench at tt: -29.5 dBm.
    * - DR6
      - The first-stage figures contradicted each other (Rin, gain and loop gain could not hold together with the stated RF).
      - moderate
      - One consistent operating point, now from simulation: about 60 mS a side, RF 750 ohm.
-     - sp and stb benches at tt: Sdd11 -13.5 dB, differential loop gain 0.80 at 100 MHz.
+     - sp and stb benches: Sdd11 -12.3 dB at tt and -9.1 dB at ff_hot (-8.8 dB with the rc extraction), least abs(1 + T) 0.93.
    * - DR7
      - With the input common mode left open the shunt loop's gain rises and the least abs(1 + T) fell to 0.51 to 0.57 at ff_cold, a case that neither K nor the locked loop row sees.
      - moderate
      - The loop is measured with a floating 100 ohm source and 0.2 pF a pin, and held as a project row at every corner (see R2-1).
-     - stb bench, project row fb_open_cm: least abs(1 + T) 0.84 (ss_hot) to 0.86.
+     - stb bench, project row fb_open_cm: least abs(1 + T) 0.81 (ss_hot) to 0.87.
    * - DR8
      - Gain's worst case may be a crossing that no locked corner holds: slow transistors at 85 C and 1.62 V with low resistors.
      - moderate
      - Budgeted at about 18 dB there.
-     - The crossings run has not been made yet; it stands in signoff/pending as kilna_crossings.
+     - ``make crossings`` (doc/crossings.md): CROSSING_GAIN.
    * - DR9
      - The pseudo-differential first stage passes common mode at full gain, so the plan's 45 dB rejection was wrong.
      - moderate
      - Budget corrected to about 30 dB matched, 26 dB worst.
-     - cmrr bench, 30 mismatch samples at every corner: worst 26.7 dB (ff_cold, sample 11), 28.4 dB at tt.
+     - cmrr bench, 30 mismatch samples at every corner: worst 26.8 dB (ss_hot, sample 29), 29.4 dB at tt, and 26.7 dB at ff_cold with 85 C and 1.62 V (project row cmrr_hot_low_supply).
    * - R2-1
      - The specification's source is a balanced loop antenna used without a balun, but the plan forbade a floating input common mode, and every bench terminated it. The amplifier could pass every row and ring on its intended antenna.
      - serious
      - The floating case is a gating project row at every corner, both for the loop (least abs(1 + T) at least 0.5) and for start-up, and the pin restriction is removed.
-     - stb bench (fb_open_cm) and startup bench (startup_floating, 0.90 us at tt, 1.16 us at ss_cold) at every corner.
+     - stb bench (fb_open_cm) and startup bench (startup_floating, 0.97 us at tt, 1.16 us at ss_cold) at every corner.
    * - R2-2
      - The specification holds S21, noise figure, Sdd11 and K on extracted transistors, but no planned configuration runs the sp and noise benches on the whole amplifier with the extracted core. Layout parasitics of about 0.25 pF a side could take Sdd11 at ss_hot past its limit unseen.
      - serious
-     - A configuration of kind analog will run sp and noise on the whole amplifier with the extracted kilna_core and hold gain, nf, s11 and k at every corner.
-     - Not built yet: the core is not drawn. It stands in signoff/pending as kilna_extracted_amplifier.
+     - kilna_core is drawn and is a leaf with its layout key in signoff/kilna.toml, so every locked row runs on its extraction inside the whole amplifier at the five corners. signoff/kilna_rc.toml runs sp and noise again on the resistance extraction.
+     - signoff/kilna.toml at every corner: Sdd11 -9.1 dB at ff_hot on the c extraction. signoff/kilna_rc.toml: -8.8 dB at ff_hot, noise figure 4.59 dB at ss_hot.
+
+   * - R3-1
+     - The CMFB tail was in triode at ss_cold (Vds 0.116 V, Vdsat 0.123 V) and the sense device 29 mV from it, because the 2/0.5 PMOS diode load needs 1.40 V of Vsg at -20 C. With slow NMOS and fast PMOS at 1.62 V the sense device was in triode too.
+     - serious
+     - Loads 8/0.5, tail 24/0.5 with its replica at 12/0.5, and vcm_ref at 5/9 of VDD, since the tail node sits one sense-device Vgs under vcm_ref and wider loads alone left it at 0.116 V.
+     - headroom row in signoff/kilna_dc.toml: the CMFB tail keeps 104 mV at ss_cold. stb at every corner, 56.0 deg or more.
+   * - R3-2
+     - The kilna_diso tail was in triode at ss_hot with low resistors (Vds 0.254 V, Vdsat 0.260 V), and its replica 13 mV into triode. The tail node is the vb_diso replica's resistor drop, which falls with low resistors while Vdsat rises with heat.
+     - serious
+     - Tail 240/0.5 in 120 fingers over a 12.5 kohm replica drop (was 160/0.5 over 10 kohm), replica 6/0.5.
+     - headroom row: the tail keeps 101 mV and its replica 89 mV at ss_hot, the pair 89 mV at ss_cold. cmrr at ss_hot: 26.8 dB at the worst sample.
+   * - R3-3
+     - The vb_sfg PMOS source in kilna_bias had 18 mV of headroom at ss_cold, with a 31st finger trimming the current it lost.
+     - moderate
+     - The master and every PMOS source use 4 um fingers at the same counts, which lowers Vdsat to 0.124 V. The vb_sfg source is back to 30 fingers.
+     - headroom row: 71 mV at ss_cold, the least of the row (signoff/kilna_dc.toml).
+   * - R3-4
+     - The four locked corners missed the worst cases: the noise figure is worst at slow transistors with low resistors and 85 C, and Sdd11 at fast transistors with high resistors and 85 C.
+     - serious
+     - The lock has five corners: ss_hot with low resistors and MIM, and ff_hot with high ones. Every row runs at all five.
+     - every locked row at the five corners: noise figure 4.25 dB at ss_hot and Sdd11 -9.1 dB at ff_hot, both the worst of their rows.
+   * - R3-5
+     - The common-mode row is the S-parameter ratio with 100 and 25 ohm references. The ratio of voltage gains, 6.02 dB lower, was 16.7 dB at the worst sample at ss_hot.
+     - moderate
+     - The cmrr bench prints both (cmrr.voltage_ratio_db). The second-stage tail repair of R3-2 raised the voltage ratio. Attempts on the mirror and tail are listed in doc/failures.md. No limit changes.
+     - cmrr bench, 30 samples: voltage ratio 20.3 dB at ss_hot and 20.4 dB at ff_cold with 85 C and 1.62 V at the worst sample, 22.9 dB at tt. The test test_cmrr_voltage_ratio_of_known_gains holds the figure.
+   * - R4-1
+     - Once kilna_core has its layout key, every bench simulates the extraction of its GDS, so a fault patched into the core's schematic alone leaves the simulated circuit unchanged.
+     - serious
+     - The feedback-length and CMFB-polarity faults patch the schematic and the layout script together, and their build draws the core again, so LVS still matches and the extraction carries the slip.
+     - faults check of signoff/kilna.toml: feedback_length caught by s11, cmfb_polarity by startup, enable_inverted by power_off. core_via in signoff/kilna_core.toml is caught by lvs.
+   * - R4-2
+     - A headroom row that reads Vdsat of named devices fails on the extracted core, whose devices are renumbered and split per finger, and a scan of every device reads the end dummies as a false miss.
+     - serious
+     - The headroom row runs in signoff/kilna_dc.toml, of kind models, which keeps every block's schematic, over named devices with switches, inverters and diodes left out by name.
+     - ``signoff run signoff/kilna_dc.toml``: least margin 71 mV at ss_cold (the vb_sfg source), 168 mV at tt, 85 mV or more at the other corners.
+   * - R4-3
+     - The tran bench stepped at 10 ps over 3.66 us, 366,000 steps, which with one extracted device per finger would take most of an hour a corner.
+     - moderate
+     - The bench steps at 50 ps and integrates the tone on the simulator's own points. At 10 ps it read 24.406 dB at tt and 23.471 dB at ff_cold, at 50 ps 24.388 and 23.460 dB, within 0.05 dB (schematic, before the layout). linearize would have lost 0.12 dB at that step.
+     - tran bench at every corner on the c extraction, about 5 minutes a corner. CI_TIME
+   * - R4-4
+     - Two crossings stay outside the five corners: the CMFB phase margin at ss with -20 C and low resistors, and the common-mode ratio at ff with 85 C and 1.62 V and low resistors.
+     - moderate
+     - Project rows with at: cmfb_pm_cold_low_r and cmrr_hot_low_supply (30 samples).
+     - 54.5 deg and 26.7 dB in every sign-off run.
+   * - R4-5
+     - Breaking the feedback loop at fbp, the node between RF and its capacitor, would put both plates on INP and tie o1 to the gate at DC.
+     - moderate
+     - The break is at the capacitors' top plates, on core pins of their own (INP_FB, INN_FB), which kilna joins to INP and INN.
+     - LVS of kilna_core (signoff/kilna_core.toml) and the stb bench, which opens the loop at those pins on the extracted core.

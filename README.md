@@ -18,8 +18,10 @@ kilna is an inductorless wideband low-noise amplifier for SKY130. It takes the b
          | kilna_cmfb: resistive    |<--- vcm_ref
          | sense, 5T amplifier      |
          +--------------------------+
-   kilna_core = kilna_in + kilna_cmfb, the part that will be drawn
+   kilna_core = kilna_in + kilna_cmfb, drawn by layout/kilna_core.py
 ```
+
+kilna_in is two leaf cells, kilna_in_pair (the devices, the PMOS-gate couplings and the bias resistors) and kilna_in_fb (RF and its DC blocks). kilna_core brings the two loops out on pins of its own: the feedback capacitors' top plates (INP_FB, INN_FB) apart from INP and INN, and the CMFB output (vcmfb_drive) apart from the loads' feed (vcmfb). The product cell kilna joins them. kilna_split, in the same file, carries every block with those pins open, so the stb and startup benches open each loop on the product's own wiring.
 
 ## Pins
 
@@ -35,48 +37,67 @@ The benches use 50 pF input DC blocks and a 1 nF output block. The input gates r
 
 ## Results
 
-The table gives the figures of one `signoff run signoff/kilna.toml` on this revision, on the schematic with estimated wire loads and MIM bottom plates. No layout is drawn yet, so no figure comes from an extracted netlist, and the model row is not built. The worst column is the worst of the four corners (tt, ss_hot, ss_cold, ff_cold), and for the common-mode row the worst of 30 mismatch samples at each corner.
+The first table gives the figures of the locked rows from one `signoff run` of signoff/kilna.toml at commit 4302a5b, made as the clean reference of its faults check (`signoff run signoff/kilna.toml --only faults`). kilna_core is simulated from its Magic extraction with wiring capacitance ("c") inside the whole amplifier, and kilna_bias, kilna_diso and kilna_sf from their schematics with estimated wire loads. signoff labels these rows "on the schematic" because three of the four blocks are not drawn, and its report notes that kilna_core is the extracted one. The worst column is the worst of the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold), and for the common-mode row the worst of 30 mismatch samples at each corner.
+
+| Row | Limit | tt | Worst | Where | Netlist of the core |
+|---|---|---|---|---|---|
+| Ssd21, least over 0.4 to 1.4 GHz | at least 12 dB | 22.4 dB | 19.4 dB | ss_hot | extracted, c |
+| Noise figure, most over the band | at most 5 dB | 3.14 dB | 4.25 dB | ss_hot | extracted, c |
+| Sdd11, most over the band | at most -8 dB | -12.3 dB | -9.1 dB | ff_hot | extracted, c |
+| Rollett K, least over 0.1 to 10 GHz | above 1 | 573 | 541 | ss_cold | extracted, c |
+| Differential over common-mode gain at 1 GHz | at least 20 dB | 29.4 dB | 26.8 dB | ss_hot, sample 29 | extracted, c |
+| Power, enabled | at most 40 mW | 27.8 mW | | tt only | extracted, c |
+| Transducer gain of a -40 dBm, 1 GHz tone after EN | at least 12 dB | 23.6 dB | 20.8 dB | ss_hot | extracted, c |
+| CMFB phase margin | at least 45 deg | 58.0 deg | 56.0 deg | ff_cold | extracted, c |
+| Least abs(1 + T) of the shunt loop, 50 ohm a pin | at least 0.5 | 0.94 | 0.93 | ss_hot | extracted, c |
+| Start-up settle time after EN | at most 5 us | 2.96 us | 3.37 us | ss_cold | extracted, c |
+| Model noise figure against the transistors | at most 0.5 dB | not built | | | |
+| Input 1 dB compression (stretch) | above -20 dBm | -29.5 dBm | | tt only, missed | extracted, c |
+| Noise figure at 0.4 GHz (stretch) | at most 3.5 dB | 3.14 dB | | tt only | extracted, c |
+
+The specification asks for the small-signal rows on extracted transistors. A capacitance-only extraction leaves out the series resistance of the gate lines, straps and contacts, so signoff/kilna_rc.toml runs the sp and noise benches again with the core's resistance extraction ("rc", about 38,000 wiring resistors) and holds the same limits as project rows. That extraction is too large for the transients (a 3.66 us run would take hours a corner), so the locked rows stay on "c". The figures below come from `signoff run signoff/kilna_rc.toml` at commit 4302a5b.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| Ssd21, least over 0.4 to 1.4 GHz | at least 12 dB | 23.5 dB | 22.9 dB | ff_cold |
-| Noise figure, most over the band | at most 5 dB | 3.13 dB | 3.58 dB | ss_hot |
-| Sdd11, most over the band | at most -8 dB | -13.5 dB | -12.2 dB | ss_hot |
-| Rollett K, least over 0.1 to 10 GHz | above 1 | 395 | 372 | ss_cold |
-| Differential over common-mode gain at 1 GHz | at least 20 dB | 28.4 dB | 26.7 dB | ff_cold, sample 11 |
-| Power, enabled | at most 40 mW | 26.9 mW | | tt only |
-| Transducer gain of a -40 dBm, 1 GHz tone after EN | at least 12 dB | 24.4 dB | 23.5 dB | ff_cold |
-| CMFB phase margin | at least 45 deg | 59.4 deg | 57.6 deg | ss_cold |
-| Least abs(1 + T) of the shunt loop, 50 ohm a pin | at least 0.5 | 0.94 | 0.94 | ff_cold |
-| Start-up settle time after EN | at most 5 us | 2.9 us | 3.3 us | ss_hot |
-| Model noise figure against the transistors | at most 0.5 dB | not built | | |
-| Input 1 dB compression (stretch) | above -20 dBm | -30.1 dBm | | tt only, missed |
-| Noise figure at 0.4 GHz (stretch) | at most 3.5 dB | 3.13 dB | | tt only |
+| Ssd21, least over the band | at least 12 dB | 22.1 dB | 19.1 dB | ss_hot |
+| Noise figure, most over the band | at most 5 dB | 3.40 dB | 4.59 dB | ss_hot |
+| Sdd11, most over the band | at most -8 dB | -11.6 dB | -8.8 dB | ff_hot |
+| Rollett K, least over 0.1 to 10 GHz | above 1 | 615 | 582 | ss_cold |
 
-The project adds three rows of its own to the same run:
+On this extraction the noise figure at 0.4 GHz and tt is 3.40 dB, inside the 3.5 dB stretch row, which signoff judges on the c extraction (3.14 dB).
+
+The project adds rows of its own to signoff/kilna.toml (same run as the first table), holds the headroom row in signoff/kilna_dc.toml, which keeps every block's schematic, and the core's own row in signoff/kilna_core.toml (`signoff run` of each at commit 4302a5b).
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| VDD current with EN low, IREF excluded | at most 10 uA | 0.001 uA | 0.004 uA | ss_hot |
-| Least abs(1 + T) of the common-mode shunt loop, floating 100 ohm source, 0.2 pF a pin | at least 0.5 | 0.85 | 0.84 | ss_hot |
-| Start-up settle time with that floating source | at most 5 us | 0.90 us | 1.16 us | ss_cold |
+| VDD current with EN low, IREF excluded | at most 10 uA | 0.001 uA | 0.111 uA | ff_hot |
+| Least abs(1 + T) of the common-mode shunt loop, floating 100 ohm source, 0.2 pF a pin | at least 0.5 | 0.84 | 0.81 | ss_hot |
+| Start-up settle time with that floating source | at most 5 us | 0.97 us | 1.16 us | ss_cold |
+| CMFB phase margin at ss_hot with -20 C | at least 45 deg | | 54.5 deg | that crossing only |
+| Common-mode ratio, 30 samples at ff_cold with 85 C and 1.62 V | at least 20 dB | | 26.7 dB | that crossing, sample 23 |
+| Least Vds over Vdsat of the named current sources and amplifying devices | at least 50 mV | 168 mV | 71 mV | ss_cold, the vb_sfg source in kilna_bias |
+| Sdd11 of the core alone into the second stage (signoff/kilna_core.toml, "rc") | at most -8 dB | -11.6 dB | -8.8 dB | ff_hot |
 
-The power-down limit of 10 uA is 0.07% of the enabled current. A radio that enables the amplifier 1% of the time then spends at most 6% of the amplifier's charge while it is off. The circuit draws about a thousandth of that limit.
+The power-down limit of 10 uA is 0.07% of the enabled current. A radio that enables the amplifier 1% of the time then spends at most 6% of the amplifier's charge while it is off. The circuit draws about a hundredth of that limit.
 
-The last line of that run is `SIGNOFF OPEN`, because the rows in signoff/pending are not met yet. Only `SIGNOFF PASS` means signed off.
+The cmrr bench also prints the ratio of voltage gains, vout/(vinp - vinn) over vout/((vinp + vinn)/2), which sits 6.02 dB below the row's S-parameter ratio by the 100 and 25 ohm references alone. No row judges it. In the same run its worst sample is 20.3 dB at ss_hot and 20.4 dB at ff_cold with 85 C and 1.62 V, and 22.9 dB at tt.
+
+Each of the last runs ends `SIGNOFF OPEN`, because the rows in signoff/pending are not met yet. Only `SIGNOFF PASS` means signed off.
 
 ## Using the project
 
-You need the sign-off command `signoff` on your path (version 1.6c or later), ngspice 45 and the sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool: it runs the benches at every corner and judges each figure against the specification's limits in signoff/kilna.limits.toml.
+You need the sign-off command `signoff` on your path (version 1.6c or later), ngspice 45, Magic and netgen, and the sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool: it runs the benches at every corner, checks and extracts the drawn core, and judges each figure against the specification's limits in signoff/kilna.limits.toml. The layout script uses the `klayout` Python module from PyPI, which `make` installs into the project's environment.
 
 | Command | What it does |
 |---|---|
 | `make` | Builds the Python environment and runs every bench once at typical through `signoff sim`, printing each figure. |
-| `make test` | Runs the measurement tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending. This is the check that CI runs. |
+| `make layout` | Draws kilna_core into build/kilna_core.gds (the poly resistors through Magic's device procedure, the rest by klayout.db). |
+| `make test` | Runs the measurement tests, draws the core, then runs `signoff run` on every configuration in signoff/ and prints signoff/pending. This is the check that CI runs. |
 | `make corners` | Runs every bench at every corner, outside CI. |
+| `make crossings` | Runs each block's shortest benches at the crossings of the supply, temperature, process and passives ranges, outside CI, and writes doc/crossings.md. |
 | `make nfmin` | Runs the input-device characterisation below. |
 
-The measurement code is the Python package in python/kilna, built on numpy and scikit-rf from PyPI. The benches call it as post scripts: benches/post/sp.py converts the three single-ended ports to the mixed-mode two-port, benches/post/noise.py takes the IEEE noise figure with noiseless port resistors at 290 K, benches/post/contributions.py lists the largest noise contributors at 0.4, 1 and 1.4 GHz, and benches/post/stb.py takes each loop's return ratio from the stb bench's double injection (Tian's method) with its phase margin and least abs(1 + T).
+The measurement code is the Python package in python/kilna, built on numpy and scikit-rf from PyPI. The benches call it as post scripts: benches/post/sp.py converts the three single-ended ports to the mixed-mode two-port, benches/post/noise.py takes the IEEE noise figure with noiseless port resistors at 290 K, benches/post/contributions.py lists the largest noise contributors at 0.4, 1 and 1.4 GHz (an extraction's devices summed by kind, with its wiring), and benches/post/stb.py takes each loop's return ratio from the stb bench's double injection (Tian's method) with its phase margin and least abs(1 + T).
 
 ## Design notes
 
@@ -88,11 +109,33 @@ The bench benches/nfmin.sp fits the four noise parameters of a 20 um nfet_01v8 a
 
 The pin table of the first plan required a common-mode return at the input, which a plain loop antenna does not have. The stb bench measures the first stage's shunt loop by double injection both with 50 ohm from each pin to ground and with a floating 100 ohm source with 0.2 pF from each pin to ground, and the startup bench repeats its run with that floating source. Both hold at every corner, so the floating loop is allowed.
 
+### Headroom
+
+Every current source and amplifying device keeps at least 50 mV of Vds over Vdsat at every corner. The headroom bench reads both from the operating point of every named device, leaves out the switches, the enable inverters and the diode-connected devices by name, and prints the least margin and the device that holds it. It runs in signoff/kilna_dc.toml, which keeps every block's schematic, because a capacitance-only extraction moves no DC point and renames the core's devices. Three devices set the sizes here. The CMFB tail needs vcm_ref at 5/9 of VDD and 8/0.5 loads to stay out of triode at ss_cold, the second-stage tail runs at 240/0.5 over a 12.5 kohm replica drop so that low resistors at 85 C leave it in saturation, and the PMOS sources of kilna_bias use 4 um fingers so that vb_sfg, 0.19 V under VDD at ss_cold, still leaves its source 71 mV.
+
 ## Layout
 
-kilna_core (kilna_in with kilna_cmfb) is not drawn yet. Until it is, no row is judged on extracted transistors, and signoff/pending lists the layout, its configuration and the extracted whole-amplifier rows.
+![kilna_core as drawn](doc/kilna_core.png)
+
+kilna_core is drawn by layout/kilna_core.py, a klayout.db script that writes build/kilna_core.gds from the kit's layer numbers. The poly resistors come from the kit's own Magic procedure (layout/kilna_resistors.tcl, run in batch), and the script draws the transistor rows, the MIM units, the taps and the wiring itself. The GDS is built, never committed. The cell is 170.6 x 169.6 um (28,939 um2), of which the MIM capacitors take about 9,000 um2. doc/kilna_core.png is generated from the GDS by layout/plot.py.
+
+| Area, from the bottom | Contents |
+|---|---|
+| -46 to -22 um | The two 40 kohm CMFB sense resistors, eight segments each, interleaved A B A B with a dummy bar at each side, on the axis |
+| -20 to -8 um | The CMFB input pair in common centroid (XMis 10, XMir 20, XMis 10 fingers) with its tail, in a P-tap ring, and the two PMOS loads side by side in their own N-well to the right |
+| -3 to 3 um | The input NMOS, both halves in one row of 120 + 120 fingers in ABBA groups mirrored about the axis, a dummy at each end, in a P-tap ring over the shared VSS strap |
+| 4 to 9 um | The o1p and o1n lines, swapped at the axis on met3 so that each side sees the same wiring |
+| 9 to 21 um | The PMOS partners, 160 + 160 fingers in the same ABBA order, in one N-well with an N-tap ring under the VDD strap |
+| 21 to 122 um | The four MIM capacitors as a symmetric 2 x 2 group (the 4 pF feedback blocks below, the 5 pF PMOS-gate couplings above, four units each), with RF, Rp and Rb as straight bar pairs on the axis between them |
+
+The bottom plate (met3) of every MIM sits on gpp, gpn, fbp or fbn, and the top plates on INP, INN, INP_FB and INN_FB, so the input pins carry the smaller plate capacitance. Nothing is routed under the capacitors. Every pin is labelled on metal in the top cell. signoff/kilna_core.toml judges the core alone: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match in netgen, and its own Sdd11 into the second stage on the "rc" extraction.
+
+Matching follows the mirror symmetry: the P and N halves of every array interleave about one vertical axis, and the gate and output lines cross over at the axis, so the two inputs see equal wiring. The extracted capacitances of the P and N nets agree within 1.3%. The wiring costs about 2 dB of Sdd11 at ff_hot against the schematic, spread over many small capacitances (gpp and gpn to VDD, the input pins, the output lines), which is why no wire or plate estimate is left in the core's schematic.
+
+The gate bars carry two rows of contacts at every strip, and the input gate lines are strapped on met2, met3 and met4 and fed from wide risers, which puts 4.8 ohm in series with each input on the rc extraction (18 ohm in the first drawing, see doc/failures.md). A finger's own poly accounts for about 2.7 ohm of it. The rc extraction still reads about 0.34 dB more noise figure at ss_hot than the c one, which is why signoff/kilna_rc.toml holds the noise figure on it.
 
 ## Documents
 
 - doc/design_review.rst: the faults found in review of the plan, their fixes and the runs that cover them.
 - doc/failures.md: design failures met on the way, with cause and fix.
+- doc/crossings.md: every figure of the crossings run, misses included.

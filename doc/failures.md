@@ -64,3 +64,11 @@ The second stage's tail impedance sets the rejection. With the tail replaced by 
 | 128/0.15, 32 fingers, 40-finger tail | 23.9 dB (23.6 dB with 64) | pair margin 61 mV at ss_cold |
 
 With the tail repair the worst voltage ratio of 30 samples is 20.8 dB at ss_hot and 20.6 dB at ff_cold with temp 85 and vdd 1.62, and the worst S-parameter ratio is 26.6 dB there. The figures come from the cmrr bench through `signoff sim` on the schematic, 30 samples a corner, and the ideal-tail cases from copies of the schematics that were not kept.
+
+## Series resistance of the input gate lines
+The first drawing of kilna_core fed each input gate line, 0.6 um of met2 and 64 um long a side, from one end, and contacted the gate bars at every other strip. On the capacitance-only extraction the whole amplifier read 4.22 dB of noise figure at ss_hot, but 4.93 dB on the resistance extraction, 0.07 dB under the limit. The noise contributions of that run put 18% of the output noise at 1 GHz in the core's wiring, most of it on INP and INN. Solving the extracted resistor network of each input gave 18 ohm in series with the gates when all are driven together, of which about 14 ohm was the shared line and its feed.
+
+Each gate bar now has two rows of contacts at every strip, the input gate lines are 1.05 and 0.8 um wide and strapped on met3 and met4, and the pins land on 6 um risers. That gives 4.8 ohm (2.7 ohm of it a finger's own poly) and 4.59 dB at ss_hot on the resistance extraction. Contacting the far ends of the fingers as well took the line to 3.0 ohm but crossed every drain strip, added 14 fF from INP to o1p, and read 4.65 dB, so it was left out. The wider lines cost Sdd11 at ff_hot 0.4 dB on the resistance extraction (-9.30 to -8.82 dB). The figures come from the noise and sp benches through `signoff sim` with the core's rc and c extractions, and the resistances from a network solve of the extracted netlist that was not kept. signoff/kilna_rc.toml now holds the small-signal rows on the resistance extraction, so a loss of this kind fails CI.
+
+## Sdd11 lost to the core's wiring
+On the schematic the amplifier reads -11.4 dB of Sdd11 at ff_hot. With the drawn core it reads -9.1 dB on the c extraction and -8.8 dB on the rc one. Taking the extracted capacitors out one group at a time showed no single cause. Each group is worth 0.15 to 0.3 dB: gpp and gpn to VDD (72 fF), the input pins to VSS (67 fF), the output lines to VSS, VDD and each other (74, 61 and 63 fF), and gpp to gpn (21 fF). The figures come from the core and sp benches through `signoff sim`, and the group removals from copies of the extracted netlist that were not kept. No fix went in. The row keeps 0.8 dB of margin on the rc extraction, and the estimates of wire and plate capacitance left the core's schematic so that only the extraction speaks for the layout.
