@@ -52,8 +52,9 @@ XRdiso diso_source VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53.03
 * 12.5 kohm puts the tail node at 0.36 V, 0.31 V with low resistors
 XMreplica_sfg vb_sfg vb_sfg sfg_source VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * 1/40 of the follower (w=120 nf=60)
-XRsfg sfg_source VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.83
-* 6 kohm puts OUT at 0.45 V
+XRsfg sfg_source VSS VSS sky130_fd_pr__res_high_po w=1.41 l=21.0
+* 5.1 kohm puts OUT near 0.40 V, between the sink's headroom with low
+* resistors and the vb_sfg source's with high ones, both at 85 C and 1.62 V
 
 * tail and sink replicas, stacked
 * An l=0.5 device loses about 8% of its current between a diode's drain level
@@ -66,7 +67,7 @@ XMreplica_tail tail_drain vb_tail VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=3
 * 1/40 of the second-stage tail
 XMcascode_sink vb_sink vb_sfg sink_drain VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * 1/40 of the follower
-XMreplica_sink sink_drain vb_sink VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMreplica_sink sink_drain vb_sink VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
 * 1/40 of the follower sink
 
 * clamps to VSS when disabled

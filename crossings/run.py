@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 DOCUMENT = "doc/crossings.md"
 SOURCE_CONFIG = "signoff/kilna.toml"
-JOBS = 2
+JOBS = 4
 
 # describe the shortest bench of each block
 BENCHES = {
