@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of kilna was reviewed by reading and hand calculation before any sizing, and reviewed again later. Each finding below was a concrete failing case, and the plan was changed to remove it. The figures in the last column come from ``signoff run signoff/kilna.toml`` at commit 4302a5b, with kilna_core simulated from its capacitance extraction and the other blocks from their schematics with estimated wire loads, at the corner named, unless the row names another run.
+The plan of kilna was reviewed by reading and hand calculation before any sizing, and reviewed again later. Each finding below was a concrete failing case, and the plan was changed to remove it. The figures in the last column come from ``signoff run signoff/kilna.toml`` at commit 45c7008, with kilna_core simulated from its capacitance extraction and the other blocks from their schematics with estimated wire loads, at the corner named, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -26,17 +26,17 @@ The plan of kilna was reviewed by reading and hand calculation before any sizing
      - The second stage's noise referred to the input was two to four times its budget, taking the noise figure to 4.6 to 5.1 dB at ss_hot after extraction.
      - serious
      - First-stage gain near 14, second stage at 2.4 mA with a wider pair (48 um), PMOS-gate coupling of 5 pF.
-     - noise bench at every corner, with the largest contributions listed at 0.4, 1 and 1.4 GHz: 3.14 dB at tt and 4.25 dB at ss_hot with the core's c extraction, 4.59 dB at ss_hot with its rc extraction (signoff/kilna_rc.toml). The second stage's pair and mirror give about 17% of the output noise at ss_hot and 1 GHz.
+     - noise bench at every corner, with the largest contributions listed at 0.4, 1 and 1.4 GHz: 3.14 dB at tt and 4.26 dB at ss_hot with the core's c extraction, 4.60 dB at ss_hot with its rc extraction (signoff/kilna_rc.toml). kilna_diso gives 24% of the output noise at ss_hot and 1 GHz on the c extraction, its pair and mirror 20%.
    * - DR4
      - A 1.4 mA follower needed a gm/Id of 25 for -5 dB into 50 ohm, and the o2 pole near 1.45 GHz took Ssd21 at ss_hot down to 12.6 dB.
      - serious
      - Follower at 3 mA and W = 120 um, o2 pole near 3 GHz, Ssd21 budgeted at ss_hot and 1.4 GHz.
-     - sp bench at every corner: least Ssd21 over the band 19.4 dB (ss_hot), 22.4 dB at tt.
+     - sp bench at every corner: least Ssd21 over the band 19.3 dB (ss_hot), 22.3 dB at tt.
    * - DR5
      - The main rows' -30 dBm tone sat above the compression point, so the transient gain read 2 to 3 dB low.
      - moderate
      - The tone is -40 dBm, 3 us after EN.
-     - tran bench at every corner: 23.6 dB at tt, 20.8 dB at ss_hot. p1db bench at tt: -29.5 dBm.
+     - tran bench at every corner: 23.5 dB at tt, 20.7 dB at ss_hot. p1db bench at tt: -29.6 dBm.
    * - DR6
      - The first-stage figures contradicted each other (Rin, gain and loop gain could not hold together with the stated RF).
      - moderate
@@ -51,7 +51,7 @@ The plan of kilna was reviewed by reading and hand calculation before any sizing
      - Gain's worst case may be a crossing that no locked corner holds: slow transistors at 85 C and 1.62 V with low resistors.
      - moderate
      - Budgeted at about 18 dB there.
-     - ``make crossings`` (doc/crossings.md): CROSSING_GAIN.
+     - ``make crossings`` (doc/crossings.md), 47 crossings with the extracted core: least Ssd21 19.3 dB at ss_hot itself (slow, 85 C, 1.62 V, low resistors), and no row missed at any crossing.
    * - DR9
      - The pseudo-differential first stage passes common mode at full gain, so the plan's 45 dB rejection was wrong.
      - moderate
@@ -66,7 +66,7 @@ The plan of kilna was reviewed by reading and hand calculation before any sizing
      - The specification holds S21, noise figure, Sdd11 and K on extracted transistors, but no planned configuration runs the sp and noise benches on the whole amplifier with the extracted core. Layout parasitics of about 0.25 pF a side could take Sdd11 at ss_hot past its limit unseen.
      - serious
      - kilna_core is drawn and is a leaf with its layout key in signoff/kilna.toml, so every locked row runs on its extraction inside the whole amplifier at the five corners. signoff/kilna_rc.toml runs sp and noise again on the resistance extraction.
-     - signoff/kilna.toml at every corner: Sdd11 -9.1 dB at ff_hot on the c extraction. signoff/kilna_rc.toml: -8.8 dB at ff_hot, noise figure 4.59 dB at ss_hot.
+     - signoff/kilna.toml at every corner: Sdd11 -9.1 dB at ff_hot on the c extraction. signoff/kilna_rc.toml: -8.8 dB at ff_hot, noise figure 4.60 dB at ss_hot.
 
    * - R3-1
      - The CMFB tail was in triode at ss_cold (Vds 0.116 V, Vdsat 0.123 V) and the sense device 29 mV from it, because the 2/0.5 PMOS diode load needs 1.40 V of Vsg at -20 C. With slow NMOS and fast PMOS at 1.62 V the sense device was in triode too.
@@ -82,12 +82,12 @@ The plan of kilna was reviewed by reading and hand calculation before any sizing
      - The vb_sfg PMOS source in kilna_bias had 18 mV of headroom at ss_cold, with a 31st finger trimming the current it lost.
      - moderate
      - The master and every PMOS source use 4 um fingers at the same counts, which lowers Vdsat to 0.124 V. The vb_sfg source is back to 30 fingers.
-     - headroom row: 71 mV at ss_cold, the least of the row (signoff/kilna_dc.toml).
+     - headroom row (signoff/kilna_dc.toml): the vb_sfg source keeps 71 mV at ss_cold. The crossings run found it 37 mV from triode at 85 C and 1.62 V with high resistors, which a lower output level on a wider sink repaired (doc/failures.md).
    * - R3-4
      - The four locked corners missed the worst cases: the noise figure is worst at slow transistors with low resistors and 85 C, and Sdd11 at fast transistors with high resistors and 85 C.
      - serious
      - The lock has five corners: ss_hot with low resistors and MIM, and ff_hot with high ones. Every row runs at all five.
-     - every locked row at the five corners: noise figure 4.25 dB at ss_hot and Sdd11 -9.1 dB at ff_hot, both the worst of their rows.
+     - every locked row at the five corners: noise figure 4.26 dB at ss_hot and Sdd11 -9.1 dB at ff_hot, both the worst of their rows.
    * - R3-5
      - The common-mode row is the S-parameter ratio with 100 and 25 ohm references. The ratio of voltage gains, 6.02 dB lower, was 16.7 dB at the worst sample at ss_hot.
      - moderate
@@ -102,12 +102,12 @@ The plan of kilna was reviewed by reading and hand calculation before any sizing
      - A headroom row that reads Vdsat of named devices fails on the extracted core, whose devices are renumbered and split per finger, and a scan of every device reads the end dummies as a false miss.
      - serious
      - The headroom row runs in signoff/kilna_dc.toml, of kind models, which keeps every block's schematic, over named devices with switches, inverters and diodes left out by name.
-     - ``signoff run signoff/kilna_dc.toml``: least margin 71 mV at ss_cold (the vb_sfg source), 168 mV at tt, 85 mV or more at the other corners.
+     - ``signoff run signoff/kilna_dc.toml``: least margin 74 mV at ss_hot (the sink replica), 163 mV at tt. ``make crossings``: 73 mV or more at all 47 crossings.
    * - R4-3
      - The tran bench stepped at 10 ps over 3.66 us, 366,000 steps, which with one extracted device per finger would take most of an hour a corner.
      - moderate
      - The bench steps at 50 ps and integrates the tone on the simulator's own points. At 10 ps it read 24.406 dB at tt and 23.471 dB at ff_cold, at 50 ps 24.388 and 23.460 dB, within 0.05 dB (schematic, before the layout). linearize would have lost 0.12 dB at that step.
-     - tran bench at every corner on the c extraction, about 5 minutes a corner. CI_TIME
+     - tran bench at every corner on the c extraction, about 5 minutes a corner. The whole of ``signoff run signoff/kilna.toml`` took 962 s of wall time on 8 cores at commit 45c7008, with a crossings run sharing the machine, and ``signoff run signoff/kilna_rc.toml`` about 400 s.
    * - R4-4
      - Two crossings stay outside the five corners: the CMFB phase margin at ss with -20 C and low resistors, and the common-mode ratio at ff with 85 C and 1.62 V and low resistors.
      - moderate

@@ -28,7 +28,7 @@ kilna_in is two leaf cells, kilna_in_pair (the devices, the PMOS-gate couplings 
 | Pin | Kind | Level | Use |
 |---|---|---|---|
 | INP, INN | RF input | DC about 0.8 V, set inside | 100 ohm differential through a DC block on each pin. A floating loop antenna with no common-mode return is allowed (see Stability). |
-| OUT | RF output | DC about 0.47 V | Drives 50 ohm through an external DC block. |
+| OUT | RF output | DC about 0.40 V | Drives 50 ohm through an external DC block. |
 | EN | digital input | 1.8 V CMOS | High enables. Low takes every block to leakage. |
 | IREF | bias input | about 0.8 V | 50 uA sourced into the pin from VDD. |
 | VDD, VSS | supply | 1.62 to 1.98 V | One supply. |
@@ -37,36 +37,36 @@ The benches use 50 pF input DC blocks and a 1 nF output block. The input gates r
 
 ## Results
 
-The first table gives the figures of the locked rows from one `signoff run` of signoff/kilna.toml at commit 4302a5b, made as the clean reference of its faults check (`signoff run signoff/kilna.toml --only faults`). kilna_core is simulated from its Magic extraction with wiring capacitance ("c") inside the whole amplifier, and kilna_bias, kilna_diso and kilna_sf from their schematics with estimated wire loads. signoff labels these rows "on the schematic" because three of the four blocks are not drawn, and its report notes that kilna_core is the extracted one. The worst column is the worst of the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold), and for the common-mode row the worst of 30 mismatch samples at each corner.
+The first table gives the figures of the locked rows from one `signoff run signoff/kilna.toml` at commit 45c7008. kilna_core is simulated from its Magic extraction with wiring capacitance ("c") inside the whole amplifier, and kilna_bias, kilna_diso and kilna_sf from their schematics with estimated wire loads. signoff labels these rows "on the schematic" in this mixed configuration, and its report notes that kilna_bias, kilna_diso and kilna_sf are simulated with no layout extracted. The cells file of each run holds the core as Magic extracted it. The worst column is the worst of the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold), and for the common-mode row the worst of 30 mismatch samples at each corner.
 
 | Row | Limit | tt | Worst | Where | Netlist of the core |
 |---|---|---|---|---|---|
-| Ssd21, least over 0.4 to 1.4 GHz | at least 12 dB | 22.4 dB | 19.4 dB | ss_hot | extracted, c |
-| Noise figure, most over the band | at most 5 dB | 3.14 dB | 4.25 dB | ss_hot | extracted, c |
+| Ssd21, least over 0.4 to 1.4 GHz | at least 12 dB | 22.3 dB | 19.3 dB | ss_hot | extracted, c |
+| Noise figure, most over the band | at most 5 dB | 3.14 dB | 4.26 dB | ss_hot | extracted, c |
 | Sdd11, most over the band | at most -8 dB | -12.3 dB | -9.1 dB | ff_hot | extracted, c |
-| Rollett K, least over 0.1 to 10 GHz | above 1 | 573 | 541 | ss_cold | extracted, c |
+| Rollett K, least over 0.1 to 10 GHz | above 1 | 588 | 556 | ss_cold | extracted, c |
 | Differential over common-mode gain at 1 GHz | at least 20 dB | 29.4 dB | 26.8 dB | ss_hot, sample 29 | extracted, c |
 | Power, enabled | at most 40 mW | 27.8 mW | | tt only | extracted, c |
-| Transducer gain of a -40 dBm, 1 GHz tone after EN | at least 12 dB | 23.6 dB | 20.8 dB | ss_hot | extracted, c |
+| Transducer gain of a -40 dBm, 1 GHz tone after EN | at least 12 dB | 23.5 dB | 20.7 dB | ss_hot | extracted, c |
 | CMFB phase margin | at least 45 deg | 58.0 deg | 56.0 deg | ff_cold | extracted, c |
 | Least abs(1 + T) of the shunt loop, 50 ohm a pin | at least 0.5 | 0.94 | 0.93 | ss_hot | extracted, c |
 | Start-up settle time after EN | at most 5 us | 2.96 us | 3.37 us | ss_cold | extracted, c |
 | Model noise figure against the transistors | at most 0.5 dB | not built | | | |
-| Input 1 dB compression (stretch) | above -20 dBm | -29.5 dBm | | tt only, missed | extracted, c |
+| Input 1 dB compression (stretch) | above -20 dBm | -29.6 dBm | | tt only, missed | extracted, c |
 | Noise figure at 0.4 GHz (stretch) | at most 3.5 dB | 3.14 dB | | tt only | extracted, c |
 
-The specification asks for the small-signal rows on extracted transistors. A capacitance-only extraction leaves out the series resistance of the gate lines, straps and contacts, so signoff/kilna_rc.toml runs the sp and noise benches again with the core's resistance extraction ("rc", about 38,000 wiring resistors) and holds the same limits as project rows. That extraction is too large for the transients (a 3.66 us run would take hours a corner), so the locked rows stay on "c". The figures below come from `signoff run signoff/kilna_rc.toml` at commit 4302a5b.
+The specification asks for the small-signal rows on extracted transistors. A capacitance-only extraction leaves out the series resistance of the gate lines, straps and contacts, so signoff/kilna_rc.toml runs the sp and noise benches again with the core's resistance extraction ("rc", about 38,000 wiring resistors) and holds the same limits as project rows. That extraction is too large for the transients (a 3.66 us run would take hours a corner), so the locked rows stay on "c". The figures below come from `signoff run signoff/kilna_rc.toml` at commit 45c7008.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| Ssd21, least over the band | at least 12 dB | 22.1 dB | 19.1 dB | ss_hot |
-| Noise figure, most over the band | at most 5 dB | 3.40 dB | 4.59 dB | ss_hot |
+| Ssd21, least over the band | at least 12 dB | 22.0 dB | 19.0 dB | ss_hot |
+| Noise figure, most over the band | at most 5 dB | 3.39 dB | 4.60 dB | ss_hot |
 | Sdd11, most over the band | at most -8 dB | -11.6 dB | -8.8 dB | ff_hot |
-| Rollett K, least over 0.1 to 10 GHz | above 1 | 615 | 582 | ss_cold |
+| Rollett K, least over 0.1 to 10 GHz | above 1 | 631 | 597 | ss_cold |
 
-On this extraction the noise figure at 0.4 GHz and tt is 3.40 dB, inside the 3.5 dB stretch row, which signoff judges on the c extraction (3.14 dB).
+On this extraction the noise figure at 0.4 GHz and tt is 3.39 dB, inside the 3.5 dB stretch row, which signoff judges on the c extraction (3.14 dB).
 
-The project adds rows of its own to signoff/kilna.toml (same run as the first table), holds the headroom row in signoff/kilna_dc.toml, which keeps every block's schematic, and the core's own row in signoff/kilna_core.toml (`signoff run` of each at commit 4302a5b).
+The project adds rows of its own to signoff/kilna.toml (same run as the first table), holds the headroom row in signoff/kilna_dc.toml, which keeps every block's schematic, and the core's own row in signoff/kilna_core.toml (`signoff run` of each at commit 45c7008).
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
@@ -75,14 +75,14 @@ The project adds rows of its own to signoff/kilna.toml (same run as the first ta
 | Start-up settle time with that floating source | at most 5 us | 0.97 us | 1.16 us | ss_cold |
 | CMFB phase margin at ss_hot with -20 C | at least 45 deg | | 54.5 deg | that crossing only |
 | Common-mode ratio, 30 samples at ff_cold with 85 C and 1.62 V | at least 20 dB | | 26.7 dB | that crossing, sample 23 |
-| Least Vds over Vdsat of the named current sources and amplifying devices | at least 50 mV | 168 mV | 71 mV | ss_cold, the vb_sfg source in kilna_bias |
+| Least Vds over Vdsat of the named current sources and amplifying devices | at least 50 mV | 163 mV | 74 mV | ss_hot, the sink replica in kilna_bias |
 | Sdd11 of the core alone into the second stage (signoff/kilna_core.toml, "rc") | at most -8 dB | -11.6 dB | -8.8 dB | ff_hot |
 
 The power-down limit of 10 uA is 0.07% of the enabled current. A radio that enables the amplifier 1% of the time then spends at most 6% of the amplifier's charge while it is off. The circuit draws about a hundredth of that limit.
 
 The cmrr bench also prints the ratio of voltage gains, vout/(vinp - vinn) over vout/((vinp + vinn)/2), which sits 6.02 dB below the row's S-parameter ratio by the 100 and 25 ohm references alone. No row judges it. In the same run its worst sample is 20.3 dB at ss_hot and 20.4 dB at ff_cold with 85 C and 1.62 V, and 22.9 dB at tt.
 
-Each of the last runs ends `SIGNOFF OPEN`, because the rows in signoff/pending are not met yet. Only `SIGNOFF PASS` means signed off.
+The run of signoff/kilna.toml ends `SIGNOFF OPEN`, because the model row in signoff/pending is not built yet. The runs of kilna_rc, kilna_core and kilna_dc end `SIGNOFF PASS`. Only `SIGNOFF PASS` means signed off.
 
 ## Using the project
 
@@ -111,7 +111,7 @@ The pin table of the first plan required a common-mode return at the input, whic
 
 ### Headroom
 
-Every current source and amplifying device keeps at least 50 mV of Vds over Vdsat at every corner. The headroom bench reads both from the operating point of every named device, leaves out the switches, the enable inverters and the diode-connected devices by name, and prints the least margin and the device that holds it. It runs in signoff/kilna_dc.toml, which keeps every block's schematic, because a capacitance-only extraction moves no DC point and renames the core's devices. Three devices set the sizes here. The CMFB tail needs vcm_ref at 5/9 of VDD and 8/0.5 loads to stay out of triode at ss_cold, the second-stage tail runs at 240/0.5 over a 12.5 kohm replica drop so that low resistors at 85 C leave it in saturation, and the PMOS sources of kilna_bias use 4 um fingers so that vb_sfg, 0.19 V under VDD at ss_cold, still leaves its source 71 mV.
+Every current source and amplifying device keeps at least 50 mV of Vds over Vdsat at every corner. The headroom bench reads both from the operating point of every named device, leaves out the switches, the enable inverters and the diode-connected devices by name, and prints the least margin and the device that holds it. It runs in signoff/kilna_dc.toml, which keeps every block's schematic, because a capacitance-only extraction moves no DC point and renames the core's devices. Three devices set the sizes here. The CMFB tail needs vcm_ref at 5/9 of VDD and 8/0.5 loads to stay out of triode at ss_cold, the second-stage tail runs at 240/0.5 over a 12.5 kohm replica drop so that low resistors at 85 C leave it in saturation, the PMOS sources of kilna_bias use 4 um fingers, and the follower's sink is wide enough (240/0.5) that OUT can sit near 0.40 V, low enough for the vb_sfg source with high resistors and high enough for the sink with low ones.
 
 ## Layout
 

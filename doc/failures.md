@@ -72,3 +72,6 @@ Each gate bar now has two rows of contacts at every strip, the input gate lines 
 
 ## Sdd11 lost to the core's wiring
 On the schematic the amplifier reads -11.4 dB of Sdd11 at ff_hot. With the drawn core it reads -9.1 dB on the c extraction and -8.8 dB on the rc one. Taking the extracted capacitors out one group at a time showed no single cause. Each group is worth 0.15 to 0.3 dB: gpp and gpn to VDD (72 fF), the input pins to VSS (67 fF), the output lines to VSS, VDD and each other (74, 61 and 63 fF), and gpp to gpn (21 fF). The figures come from the core and sp benches through `signoff sim`, and the group removals from copies of the extracted netlist that were not kept. No fix went in. The row keeps 0.8 dB of margin on the rc extraction, and the estimates of wire and plate capacitance left the core's schematic so that only the extraction speaks for the layout.
+
+## Output level squeezed from both sides at 85 C
+After the headroom repairs, the crossings run found the vb_sfg source in kilna_bias 41.6 mV from triode at ss with high resistors, 85 C and 1.62 V, and 36.5 mV at fs with high resistors there. vb_sfg is the follower's Vgs above OUT, and OUT is the sfg replica's resistor drop, which rises with high resistors, while the source's Vdsat rises to 0.15 V at 85 C. Lowering the drop from 6 to 5.4 kohm moved the miss to the sink replica at ss_hot with 85 C and 1.62 V (49.8 mV, Vdsat 0.28 V), because low resistors take OUT down there. The sink is now 240/0.5 in 120 fingers (12.5 uA/um, Vdsat 0.23 V) with its replica at 6/0.5, and the drop is 5.1 kohm, which puts OUT near 0.40 V at tt. The least margin of the 44 grid crossings is then 73 mV, against 60 mV with 4.9 kohm and 45 mV with 4.6 kohm. Ssd21 at ss_hot fell by 0.1 dB (19.37 to 19.26 dB). The figures come from the headroom bench through `signoff sim` on crossings/kilna_dc_crossings.toml, and the sp bench on signoff/kilna.toml.
