@@ -107,7 +107,7 @@ The plan of kilna was reviewed by reading and hand calculation before any sizing
      - The tran bench stepped at 10 ps over 3.66 us, 366,000 steps, which with one extracted device per finger would take most of an hour a corner.
      - moderate
      - The bench steps at 50 ps and integrates the tone on the simulator's own points. At 10 ps it read 24.406 dB at tt and 23.471 dB at ff_cold, at 50 ps 24.388 and 23.460 dB, within 0.05 dB (schematic, before the layout). linearize would have lost 0.12 dB at that step.
-     - tran bench at every corner on the c extraction, about 5 minutes a corner. The whole of ``signoff run signoff/kilna.toml`` took 962 s of wall time on 8 cores at commit 45c7008, with a crossings run sharing the machine, and ``signoff run signoff/kilna_rc.toml`` about 400 s.
+     - tran bench at every corner on the c extraction, about 5 minutes a corner. The whole of ``signoff run signoff/kilna.toml`` took 962 s of wall time on 8 cores at commit 45c7008, with a crossings run sharing the machine, and ``signoff run signoff/kilna_rc.toml`` about 400 s. The whole of ``.ci/run`` on a clean clone of commit a4c755b took 24.6 minutes on 8 cores.
    * - R4-4
      - Two crossings stay outside the five corners: the CMFB phase margin at ss with -20 C and low resistors, and the common-mode ratio at ff with 85 C and 1.62 V and low resistors.
      - moderate
