@@ -332,7 +332,7 @@ def write(crossings, runs, rows, skipped, failures, moved):
         "| Bench | What it exercises |", "|---|---|",
     ]
     lines += [f"| {bench} | {what} |" for bench, what in BENCHES.items()]
-    lines += ["", "The commands were these, at most two simulations at once:", "", "```"]
+    lines += ["", f"The commands were these, at most {JOBS} simulations at once:", "", "```"]
     lines += [run["command"] for run in runs]
     lines += ["```", "",
               f"The figures below come from that run on revision {revision}, {state}. {durations}", ""]

@@ -22,7 +22,7 @@ Each base corner is run at both temperature ends and both supply ends, and tt al
 | power | enabled power of every block, and the leakage with EN low |
 | headroom | Vds over Vdsat of every named current source and amplifying device |
 
-The commands were these, at most two simulations at once:
+The commands were these, at most 4 simulations at once:
 
 ```
 signoff sim crossings/kilna_crossings.toml sp noise cmrr stb startup power --corner tt,ss_hot,ss_cold,ff_hot,ff_cold,tt_low_rc,tt_high_rc,sf_low_rc,sf_high_rc,fs_low_rc,fs_high_rc --samples 0 -j 4 --out build/crossings-main-grid --at temp=-20,85 --at vdd=1.62,1.98
