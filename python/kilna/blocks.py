@@ -1,0 +1,225 @@
+"""Block runs for the cascade model"""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import model, sweep
+
+# first-stage, second-stage and output blocks, with the nets they hand on
+BLOCKS = {
+    "kilna_core": ["INP", "INN", "o1p", "o1n"],
+    "kilna_diso": ["o1p", "o1n", "o2"],
+    "kilna_sf": ["o2", "OUT"],
+}
+SUPPLY = "kilna_bias"
+
+# bench nets for the product's pins
+PINS = {"VDD": "vdd", "VSS": "0", "INP": "inp", "INN": "inn", "OUT": "out", "EN": "en", "IREF": "iref"}
+
+# port terminations: 50 ohm through a DC block, and a 1 Gohm DC return for gates behind MIMs
+# A larger block loses digits in the solve (1 F put 1e-5 of error on a 50 ohm port), and the model
+# takes the termination out exactly, whatever its value.
+BLOCKING = 10e-9  # F
+TERMINATION = 50.0  # ohm
+RETURN = 1e9  # ohm
+
+# weight network: 1 mS into 1 kohm and 159 fF puts the weight at -45 deg at 1 GHz
+WEIGHT_GM = 1e-3
+WEIGHT_R = 1e3
+WEIGHT_C = 159.155e-15
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
+
+
+def number(text):
+    found = VALUE.match(text.strip())
+    if not found:
+        raise model.ModelError(f"{text!r} is not a SPICE number")
+    return float(found[1]) * SUFFIX.get((found[2] or "").lower(), 1.0)
+
+
+class Top:
+    """The top level of circuits/kilna.spice: kilna_split's instances and wire loads, and how kilna joins it."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        try:
+            lines = self.path.read_text().split("\n")
+        except OSError as error:
+            raise model.ModelError(f"{self.path}: cannot read it: {error.strerror or error}") from None
+        self.text = "\n".join(line for line in lines if not line.lower().startswith(".include"))
+        self.split_pins, body = self._subckt(lines, "kilna_split")
+        self.product_pins, product = self._subckt(lines, "kilna")
+        self.instances = {}
+        self.capacitors = []
+        for fields in body:
+            if fields[0][0].lower() == "x":
+                self.instances[fields[-1]] = fields
+            elif fields[0][0].lower() == "c":
+                self.capacitors.append((fields[0], fields[1], fields[2], number(fields[3])))
+            else:
+                raise model.ModelError(f"{self.path}: kilna_split holds {fields[0]}, which the model does not know")
+        missing = [name for name in [SUPPLY, *BLOCKS] if name not in self.instances]
+        if missing:
+            raise model.ModelError(f"{self.path}: kilna_split has no instance of {', '.join(missing)}")
+        joins = [fields for fields in product if fields[-1] == "kilna_split"]
+        if len(joins) != 1:
+            raise model.ModelError(f"{self.path}: kilna does not hold exactly one kilna_split")
+        self.joined = joins[0][1:-1]
+
+    def _subckt(self, lines, name):
+        start = [index for index, line in enumerate(lines)
+                 if line.split()[:2] == [".subckt", name]]
+        if len(start) != 1:
+            raise model.ModelError(f"{self.path}: no single subcircuit {name}")
+        body = []
+        for line in lines[start[0] + 1:]:
+            if line.lower().startswith(".ends"):
+                return lines[start[0]].split()[2:], body
+            if line.strip() and not line.startswith("*"):
+                body.append(line.split())
+        raise model.ModelError(f"{self.path}: {name} has no .ends")
+
+    def signal(self):
+        nets = []
+        for nodes in BLOCKS.values():
+            nets += [net for net in nodes if net not in nets]
+        return nets
+
+    def wires(self):
+        """The wire-load estimates on the nets between blocks, (net, farad)."""
+        found = []
+        for name, first, second, farad in self.capacitors:
+            if first in self.signal() and second == "VSS":
+                found.append((first, farad))
+            elif first in self.signal() or second in self.signal():
+                raise model.ModelError(f"{self.path}: {name} is not a capacitor from a block net to VSS")
+        return found
+
+    def part(self, block):
+        """Subcircuits model_part (the product's pins and the block nets) with only the supply and this block."""
+        kept = [self.instances[SUPPLY], self.instances[block]]
+        loads = [capacitor for capacitor in self.capacitors if capacitor[1] not in self.signal()]
+        inner = self.split_pins + [net for net in self.signal() if net not in self.split_pins]
+        outer = self.product_pins + [net for net in self.signal() if net not in self.product_pins]
+        joined = self.joined + [net for net in self.signal() if net not in self.split_pins]
+        lines = [f".subckt model_part_split {' '.join(inner)}"]
+        lines += [" ".join(fields) for fields in kept]
+        lines += [f"{name} {first} {second} {farad:g}" for name, first, second, farad in loads]
+        lines += [".ends", f".subckt model_part {' '.join(outer)}", f"Xamp {' '.join(joined)} model_part_split",
+                  ".ends"]
+        return "\n".join(lines), outer
+
+
+def net(name):
+    return PINS.get(name, name.lower())
+
+
+def block_deck(top, block, header, netlist, grid):
+    """An ngspice deck that characterises one block at its ports, every port terminated."""
+    part, outer = top.part(block)
+    circuit = [f".include {header}", f".include {netlist}", top.text, part, "",
+               "* supply, reference and enable", "VDD vdd 0 {vdd}", "IREF vdd iref 50u", "VEN en 0 {vdd}", "",
+               f"Xdut {' '.join(net(name) for name in outer)} model_part"]
+    return port_deck(f"kilna model, {block} at its ports", "\n".join(circuit), [net(name) for name in BLOCKS[block]],
+                     grid)
+
+
+def port_deck(title, circuit, ports, grid):
+    """A deck that terminates each port node, injects a current at each in turn (.ac), and takes the noise
+    densities that fix the node noise correlation (.noise)."""
+    lines = [title, circuit, ""]
+
+    # terminations, injections and weight networks
+    for index, port in enumerate(ports, 1):
+        lines += [f"Cblock{index} {port} term{index} {BLOCKING:g}",
+                  f"Rterm{index} term{index} 0 {TERMINATION:g} noisy=0",
+                  f"Rreturn{index} {port} 0 {RETURN:g} noisy=0",
+                  f"Iinject{index} 0 {port} dc 0 ac 0",
+                  f"Gweight{index} 0 weight{index} {port} 0 {WEIGHT_GM:g}",
+                  f"Rweight{index} weight{index} 0 {WEIGHT_R:g} noisy=0",
+                  f"Cweight{index} weight{index} 0 {WEIGHT_C:g}"]
+
+    # one injection at a time, then one noise output at a time
+    probes = " ".join(f"v({port})" for port in ports) + " " + " ".join(
+        f"v(weight{index})" for index in range(1, len(ports) + 1))
+    control = ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
+    for index in range(1, len(ports) + 1):
+        control += [f"alter @iinject{index}[acmag] = 1", f"ac {sweep_text(grid)}", f"wrdata ac_{index}.txt {probes}",
+                    f"alter @iinject{index}[acmag] = 0"]
+    for output, file in outputs(ports):
+        control += [f"noise {output} iinject1 {sweep_text(grid)}", "setplot previous",
+                    f"wrdata {file} onoise_spectrum"]
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def sweep_text(grid):
+    return f"lin {grid[2]} {grid[0]:.9g} {grid[1]:.9g}"
+
+
+def outputs(ports):
+    """(noise output, file) for every density that the correlation needs."""
+    found = []
+    for k, first in enumerate(ports, 1):
+        found.append((f"v({first})", f"noise_{k}.txt"))
+        for l, second in enumerate(ports[k:], k + 1):
+            found.append((f"v({first},{second})", f"noise_{k}_{l}_difference.txt"))
+            found.append((f"v({first},weight{l})", f"noise_{k}_{l}_weighted.txt"))
+    return found
+
+
+def termination(frequency):
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    return 1 / (TERMINATION + 1 / (1j * omega * BLOCKING)) + 1 / RETURN
+
+
+def measured(folder, block, grid):
+    """The block's noisy multiport from the files its deck wrote in folder."""
+    nodes = BLOCKS[block]
+    return read_ports(folder, block, nodes, [net(name) for name in nodes], grid)
+
+
+def read_ports(folder, name, nodes, ports, grid):
+    """The noisy multiport on nodes from the files that port_deck's run wrote in folder."""
+    folder = Path(folder)
+    size = len(ports)
+    try:
+        frequency = None
+        impedance, weight = [], []
+        for index in range(1, size + 1):
+            names = [f"v({port})" for port in ports] + [f"v(weight{index})"]
+            found, vectors = sweep.read(folder / f"ac_{index}.txt", names)
+            frequency = check_grid(found, folder / f"ac_{index}.txt", grid, frequency)
+            impedance.append([vectors[f"v({port})"] for port in ports])
+            weight.append(vectors[f"v(weight{index})"] / vectors[f"v({ports[index - 1]})"])
+        density = {}
+        for _, file in outputs(ports):
+            found, vectors = sweep.read(folder / file, ["onoise_spectrum"])
+            check_grid(found, folder / file, grid, frequency)
+            density[file] = np.abs(vectors["onoise_spectrum"]) ** 2
+    except sweep.SweepError as error:
+        raise model.ModelError(f"{name}: {error}") from None
+
+    # Z columns are the injections; densities to the voltage correlation
+    z = np.transpose(np.array(impedance), (2, 1, 0))
+    alone = [density[f"noise_{k}.txt"] for k in range(1, size + 1)]
+    difference = [[density.get(f"noise_{k}_{l}_difference.txt") for l in range(1, size + 1)] for k in range(1, size + 1)]
+    weighted = [[density.get(f"noise_{k}_{l}_weighted.txt") for l in range(1, size + 1)] for k in range(1, size + 1)]
+    correlation = model.voltage_correlation(alone, difference, weighted, weight)
+    terminations = np.repeat(termination(frequency)[:, None], size, axis=1)
+    return model.from_terminated(frequency, nodes, z, correlation, terminations)
+
+
+def check_grid(found, path, grid, frequency=None):
+    low, high, points = grid
+    expected = np.linspace(low, high, points)
+    if found.size != points or not np.allclose(found, expected, rtol=1e-6, atol=0):
+        raise model.ModelError(f"{path}: {found.size} points from {found[0]:g} to {found[-1]:g} Hz where the deck "
+                               f"asked for {points} from {low:g} to {high:g} Hz (a run cut short?)")
+    if frequency is not None and not np.array_equal(found, frequency):
+        raise model.ModelError(f"{path}: not on the frequencies of the block's first file")
+    return found
