@@ -23,6 +23,8 @@ Xdut vdd 0 inp inn out en iref vddcore inp inn vcmfb vcmfb kilna_split
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 * case 0 grounded, case 1 floating
 foreach floating 0 1
   if $floating = 1
@@ -33,6 +35,11 @@ foreach floating 0 1
     alter CAN = 0.2p
   end
   tran 2n 15u 0 5n
+
+  * keep the grounded case's waveforms for the datasheet
+  if $floating = 0
+    wrdata startup.txt v(xdut.o1p) v(xdut.o1n) v(xdut.vcm_ref) i(VCORE) v(en)
+  end
 
   * common-mode error and core current error
   let cm_error = abs((v(xdut.o1p) + v(xdut.o1n))/2 - v(xdut.vcm_ref))

@@ -75,3 +75,6 @@ On the schematic the amplifier reads -11.4 dB of Sdd11 at ff_hot. With the drawn
 
 ## Output level squeezed from both sides at 85 C
 After the headroom repairs, the crossings run found the vb_sfg source in kilna_bias 41.6 mV from triode at ss with high resistors, 85 C and 1.62 V, and 36.5 mV at fs with high resistors there. vb_sfg is the follower's Vgs above OUT, and OUT is the sfg replica's resistor drop, which rises with high resistors, while the source's Vdsat rises to 0.15 V at 85 C. Lowering the drop from 6 to 5.4 kohm moved the miss to the sink replica at ss_hot with 85 C and 1.62 V (49.8 mV, Vdsat 0.28 V), because low resistors take OUT down there. The sink is now 240/0.5 in 120 fingers (12.5 uA/um, Vdsat 0.23 V) with its replica at 6/0.5, and the drop is 5.1 kohm, which puts OUT near 0.40 V at tt. The least margin of the 44 grid crossings is then 73 mV, against 60 mV with 4.9 kohm and 45 mV with 4.6 kohm. Ssd21 at ss_hot fell by 0.1 dB (19.37 to 19.26 dB). The figures come from the headroom bench through `signoff sim` on crossings/kilna_dc_crossings.toml, and the sp bench on signoff/kilna.toml.
+
+## Port terminations that lost digits
+The first model bench terminated each block port in 50 ohm through a 1 F DC block. On a passive two-port of known admittance the measured Y was off by up to 6e-5 of its value, a spurious capacitance of about 0.1 fF that changed sign between the ports. The 1 F block puts an admittance near 1e10 S into the matrix beside the 0.02 S of the port, and the solve loses about ten digits to that spread. The block is now 10 nF. The model takes the termination out exactly whatever its value, and the passive case now agrees within 1e-6 with its admittance and within 1e-5 with 4kT Re(Y) for its noise (test_the_port_deck_measures_a_passive_two_port). On the amplifier it took the model's Sdd11 at ff_hot from -9.1229 to -9.1245 dB, against -9.1246 dB from the sp bench on the transistors (`signoff sim signoff/kilna.toml model --corner ff_hot`, core extracted c).
