@@ -5,7 +5,7 @@ CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all table test pytest signoff corners crossings nfmin layout venv clean
+.PHONY: all table test pytest signoff corners crossings records sweep touchstone nfmin layout plots datasheet venv clean
 
 all: table
 
@@ -43,6 +43,18 @@ corners: venv
 crossings: venv
 	$(VENV)/bin/python crossings/run.py
 
+# the two-tone intercept, pad capacitance and 1 nF wake-up for the datasheet, outside CI
+records: venv layout
+	$(VENV)/bin/python records/run.py
+
+# the cascade model from 0.1 to 3 GHz at every corner and crossing, outside CI
+sweep: venv layout
+	$(VENV)/bin/python crossings/model_sweep.py
+
+# the model's mixed-mode two-port with noise data, build/kilna_CORNER.s2p
+touchstone: venv layout
+	$(VENV)/bin/python crossings/model_sweep.py --touchstone
+
 # kilna_core's GDS, drawn by a klayout.db script with the kit's Magic resistors
 layout: venv
 	$(VENV)/bin/python layout/kilna_core.py
@@ -50,6 +62,15 @@ layout: venv
 # input device characterisation
 nfmin: venv
 	signoff sim signoff/kilna.toml nfmin --corner tt
+
+# datasheet plots from the last signoff run of signoff/kilna.toml
+# (PLOTS_FLAGS="--bench startup=build/NAME/spec/startup" takes a bench from another run)
+plots: venv
+	$(VENV)/bin/python doc/plots.py $(PLOTS_FLAGS)
+
+# the datasheet's plots and its electrical table, from the last signoff run of every configuration
+datasheet: plots
+	$(VENV)/bin/python doc/tables.py
 
 clean:
 	rm -rf build

@@ -37,7 +37,7 @@ The benches use 50 pF input DC blocks and a 1 nF output block. The input gates r
 
 ## Results
 
-The first table gives the figures of the locked rows from one `signoff run signoff/kilna.toml` at commit 45c7008. kilna_core is simulated from its Magic extraction with wiring capacitance ("c") inside the whole amplifier, and kilna_bias, kilna_diso and kilna_sf from their schematics with estimated wire loads. signoff labels these rows "on the schematic" in this mixed configuration, and its report notes that kilna_bias, kilna_diso and kilna_sf are simulated with no layout extracted. The cells file of each run holds the core as Magic extracted it. The worst column is the worst of the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold), and for the common-mode row the worst of 30 mismatch samples at each corner.
+The first table gives the figures of the locked rows from one `signoff run signoff/kilna.toml` at commit 23dc7c5. doc/datasheet.md holds the same figures with every row in one table. kilna_core is simulated from its Magic extraction with wiring capacitance ("c") inside the whole amplifier, and kilna_bias, kilna_diso and kilna_sf from their schematics with estimated wire loads. signoff labels these rows "on the schematic" in this mixed configuration, and its report notes that kilna_bias, kilna_diso and kilna_sf are simulated with no layout extracted. The cells file of each run holds the core as Magic extracted it. The worst column is the worst of the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold), and for the common-mode row the worst of 30 mismatch samples at each corner.
 
 | Row | Limit | tt | Worst | Where | Netlist of the core |
 |---|---|---|---|---|---|
@@ -51,11 +51,11 @@ The first table gives the figures of the locked rows from one `signoff run signo
 | CMFB phase margin | at least 45 deg | 58.0 deg | 56.0 deg | ff_cold | extracted, c |
 | Least abs(1 + T) of the shunt loop, 50 ohm a pin | at least 0.5 | 0.94 | 0.93 | ss_hot | extracted, c |
 | Start-up settle time after EN | at most 5 us | 2.96 us | 3.37 us | ss_cold | extracted, c |
-| Model noise figure against the transistors | at most 0.5 dB | not built | | | |
+| Model noise figure against the transistors at 1 GHz | at most 0.5 dB | 0.00004 dB | 0.00009 dB | ff_cold | model, from block runs with the core extracted, c |
 | Input 1 dB compression (stretch) | above -20 dBm | -29.6 dBm | | tt only, missed | extracted, c |
 | Noise figure at 0.4 GHz (stretch) | at most 3.5 dB | 3.14 dB | | tt only | extracted, c |
 
-The specification asks for the small-signal rows on extracted transistors. A capacitance-only extraction leaves out the series resistance of the gate lines, straps and contacts, so signoff/kilna_rc.toml runs the sp and noise benches again with the core's resistance extraction ("rc", about 38,000 wiring resistors) and holds the same limits as project rows. That extraction is too large for the transients (a 3.66 us run would take hours a corner), so the locked rows stay on "c". The figures below come from `signoff run signoff/kilna_rc.toml` at commit 45c7008.
+The specification asks for the small-signal rows on extracted transistors. A capacitance-only extraction leaves out the series resistance of the gate lines, straps and contacts, so signoff/kilna_rc.toml runs the sp and noise benches again with the core's resistance extraction ("rc", about 38,000 wiring resistors) and holds the same limits as project rows. That extraction is too large for the transients (a 3.66 us run would take hours a corner), so the locked rows stay on "c". The figures below come from `signoff run signoff/kilna_rc.toml` at commit 23dc7c5 (its files are unchanged since 45c7008).
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
@@ -66,7 +66,7 @@ The specification asks for the small-signal rows on extracted transistors. A cap
 
 On this extraction the noise figure at 0.4 GHz and tt is 3.39 dB, inside the 3.5 dB stretch row, which signoff judges on the c extraction (3.14 dB).
 
-The project adds rows of its own to signoff/kilna.toml (same run as the first table), holds the headroom row in signoff/kilna_dc.toml, which keeps every block's schematic, and the core's own row in signoff/kilna_core.toml (`signoff run` of each at commit 45c7008).
+The project adds rows of its own to signoff/kilna.toml (same run as the first table), holds the headroom row in signoff/kilna_dc.toml, which keeps every block's schematic, and the core's own row in signoff/kilna_core.toml (`signoff run` of each at commit 23dc7c5).
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
@@ -77,12 +77,13 @@ The project adds rows of its own to signoff/kilna.toml (same run as the first ta
 | Common-mode ratio, 30 samples at ff_cold with 85 C and 1.62 V | at least 20 dB | | 26.7 dB | that crossing, sample 23 |
 | Least Vds over Vdsat of the named current sources and amplifying devices | at least 50 mV | 163 mV | 74 mV | ss_hot, the sink replica in kilna_bias |
 | Sdd11 of the core alone into the second stage (signoff/kilna_core.toml, "rc") | at most -8 dB | -11.6 dB | -8.8 dB | ff_hot |
+| Sdd11 of the cascade model, most over the band | at most -8 dB | -12.3 dB | -9.1 dB | ff_hot |
 
 The power-down limit of 10 uA is 0.07% of the enabled current. A radio that enables the amplifier 1% of the time then spends at most 6% of the amplifier's charge while it is off. The circuit draws about a hundredth of that limit.
 
 The cmrr bench also prints the ratio of voltage gains, vout/(vinp - vinn) over vout/((vinp + vinn)/2), which sits 6.02 dB below the row's S-parameter ratio by the 100 and 25 ohm references alone. No row judges it. In the same run its worst sample is 20.3 dB at ss_hot and 20.4 dB at ff_cold with 85 C and 1.62 V, and 22.9 dB at tt.
 
-The run of signoff/kilna.toml ends `SIGNOFF OPEN`, because the model row in signoff/pending is not built yet. The runs of kilna_rc, kilna_core and kilna_dc end `SIGNOFF PASS`. Only `SIGNOFF PASS` means signed off.
+Every configuration's run ends `SIGNOFF PASS`, and all five planted faults are caught. Only `SIGNOFF PASS` means signed off.
 
 ## Using the project
 
@@ -96,8 +97,16 @@ You need the sign-off command `signoff` on your path (version 1.6c or later), ng
 | `make corners` | Runs every bench at every corner, outside CI. |
 | `make crossings` | Runs each block's shortest benches at the crossings of the supply, temperature, process and passives ranges, outside CI, and writes doc/crossings.md. |
 | `make nfmin` | Runs the input-device characterisation below. |
+| `make sweep` | Runs the cascade model from 0.1 to 3 GHz at every corner and crossing, outside CI, and writes doc/model_sweep.md. |
+| `make touchstone` | Writes the model's mixed-mode two-port with noise data at each corner into build/kilna_CORNER.s2p. |
+| `make records` | Runs the two-tone intercept, the pad-capacitance steps and the 1 nF wake-up, outside CI, and writes doc/records.md. |
+| `make datasheet` | Draws the datasheet's plots and writes its electrical table from the last `signoff run` of every configuration. |
 
 The measurement code is the Python package in python/kilna, built on numpy and scikit-rf from PyPI. The benches call it as post scripts: benches/post/sp.py converts the three single-ended ports to the mixed-mode two-port, benches/post/noise.py takes the IEEE noise figure with noiseless port resistors at 290 K, benches/post/contributions.py lists the largest noise contributors at 0.4, 1 and 1.4 GHz (an extraction's devices summed by kind, with its wiring), and benches/post/stb.py takes each loop's return ratio from the stb bench's double injection (Tian's method) with its phase margin and least abs(1 + T).
+
+## Cascade model
+
+benches/model.py is a command bench of signoff/kilna.toml. At each corner it characterises kilna_core (its c extraction), kilna_diso and kilna_sf, each with kilna_bias, at their own ports with .ac and .noise runs, and python/kilna/model.py turns each into an admittance matrix with the correlation matrix of its noise currents. The blocks join at their nets with the top level's wire loads and the testbenches' DC blocks, the first stage in mixed mode, and the model gives Ssd21, Sdd11, Ssc21 and the noise figure. ngspice's .noise gives power densities only, so the correlation of two nodes comes from the density of their difference and of a difference with a known complex weight. The same bench runs the whole amplifier's .noise, and the model_nf row holds the two within 0.5 dB at 1 GHz. In the run at 23dc7c5 they agree within 0.0001 dB at 1 GHz at every corner, and the model's Sdd11 row catches the feedback-length fault (-4.6 dB at ff_hot). tests/test_model.py holds the known answers: matched pads in cascade, Friis behind a pad, nodal analysis against the chain formula, a passive two-port through the bench's own port deck, and missing, truncated and garbled block results.
 
 ## Design notes
 
@@ -138,4 +147,7 @@ The gate bars carry two rows of contacts at every strip, and the input gate line
 
 - doc/design_review.rst: the faults found in review of the plan, their fixes and the runs that cover them.
 - doc/failures.md: design failures met on the way, with cause and fix.
+- doc/datasheet.md: the datasheet, a user guide to the amplifier with its electrical table, curves and comparison.
 - doc/crossings.md: every figure of the crossings run, misses included.
+- doc/model_sweep.md: the cascade model from 0.1 to 3 GHz at every corner and crossing.
+- doc/records.md: the two-tone intercept, the pad-capacitance steps and the 1 nF wake-up.
