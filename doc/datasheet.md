@@ -66,8 +66,9 @@ When you take EN high, kilna_bias starts its mirror, the first stage's output co
 | 50 pF | 50 ohm to ground a pin | see the electrical table (startup row) | | signoff/kilna.toml |
 | 50 pF | floating 100 ohm, 0.2 pF a pin | see the electrical table (startup_floating row) | | signoff/kilna.toml |
 | 1 nF | 50 ohm to ground a pin | 43.5 us | 47.8 us at ss_cold (tt and ss_cold run) | `make records`, doc/records.md |
+| 1 nF | floating 100 ohm, 0.2 pF a pin | 0.97 us | 1.16 us at ss_cold (tt and ss_cold run) | `make records`, doc/records.md |
 
-The wake-up time grows with the DC blocks, because the input gates recharge through 5 kohm. Size your blocks for the on-time your radio needs. With EN low, VDD draws under 0.2 uA at every corner, apart from the 50 uA that you feed into IREF, which you switch off yourself.
+With a grounded source the wake-up time grows with the DC blocks, because the input gates recharge them through 5 kohm. A floating antenna leaves the blocks nothing to recharge. Size your blocks for the on-time your radio needs. With EN low, VDD draws under 0.2 uA at every corner, apart from the 50 uA that you feed into IREF, which you switch off yourself.
 
 ![Start-up after EN at typical](startup.png)
 
@@ -167,17 +168,17 @@ benches/model.py characterises each block alone at its ports at the same corner:
 
 The table compares kilna with the designs that the thesis of N. Ahmad, *Modelling and Design of Low Noise Amplifiers Using Strained InGaAs/InAlAs/InP pHEMT for the Square Kilometre Array (SKA) Application* (PhD thesis, University of Manchester, 2012), collects in Chapter 8: its four differential-to-single-ended MMIC designs (Table 8-1) and the differential LNAs of its Table 8-2. The noise-cancelling balun-LNA of S. C. Blaakmeer, E. A. M. Klumperink, D. M. W. Leenaerts and B. Nauta, "Wideband Balun-LNA With Simultaneous Output Balancing, Noise-Canceling and Distortion-Canceling", IEEE Journal of Solid-State Circuits, vol. 43, no. 6, 2008, is added from its abstract. It does the opposite conversion, single-ended to balanced. The figures of the other designs are typed in as those sources give them, simulated (sim.) or measured (meas.) as they say. Table 8-1 gives its figures at 0.4 and 1.4 GHz, shown as two values.
 
-| Design | Technology | Conversion | Band (GHz) | Gain (dB) | NF (dB) | Input match (dB) | Power (mW) | Linearity | Area (mm2) |
+| Design | Technology | Conversion | Band (GHz) | Gain (dB) | NF (dB) | Input match | Power (mW) | Linearity | Area (mm2) |
 |---|---|---|---|---|---|---|---|---|---|
-| kilna, this revision (sim., core extracted) | SKY130 CMOS, 0.15 um | differential to single-ended | 0.4 to 1.4 | 19.3 to 22.3 (Ssd21, worst to tt) | 3.14 at tt, 4.26 worst (4.60 on rc) | Sdd11 under -9.1 (-8.8 on rc) | 27.8 (all blocks and IREF) | P1dB -29.6 dBm, IIP3 -19.9 dBm | 0.029 (core only) |
-| Thesis Table 8-1, design 1 (sim.) | InP pHEMT | differential to single-ended | 0.4 to 1.4 | 30.0, 25.1 | 0.47, 0.83 | -1.8, -1.3 | 180 | | |
-| Thesis Table 8-1, design 2 (sim.) | InP pHEMT | differential to single-ended | 0.4 to 1.4 | 29.0, 24.3 | 0.55, 0.95 | -3.0, -6.2 | 180 | | |
-| Thesis Table 8-1, design 3 (sim.) | InP pHEMT | differential to single-ended | 0.4 to 1.4 | 22.0, 24.7 | 0.34, 0.78 | -0.5, -0.9 | 825 | | |
-| Thesis Table 8-1, design 4 (sim.) | InP pHEMT | differential to single-ended | 0.4 to 1.4 | 20.0, 23.5 | 0.39, 0.90 | -1.4, -4.0 | 176 | | |
-| Thesis Table 8-2, Arshad and others, 2009 (sim.) | InP, 1 um | differential to single-ended | 0.3 to 1.0 | 30 | under 0.6 | 50 ohm | 300 | | |
-| Thesis Table 8-2, Wang and others, 2010 (meas.) | CMOS, 0.13 um | fully differential | 0.2 to 3.8 | 13 | under 3.4 | 50 ohm | 5.8 (core) | | |
-| Thesis Table 8-2, Sobhy and others, 2011 (meas.) | CMOS, 90 nm | fully differential | 0.1 to 1.77 | 23 | under 2.4 | 50 ohm | 2.8 (core) | | |
-| Thesis Table 8-2, the thesis's own design, 2012 (sim.) | InP, 1 um | differential to single-ended | 0.3 to 1.4 | 21 | under 0.9 | 50 ohm | 176 | | |
+| kilna, this revision (sim., core extracted) | SKY130 CMOS, 0.15 um | differential to single-ended | 0.4 to 1.4 | 19.3 to 22.3 (Ssd21, worst to tt) | 3.14 at tt, 4.26 worst (4.60 on rc) | Sdd11 under -9.1 dB (-8.8 dB on rc) | 27.8 (all blocks and IREF) | P1dB -29.6 dBm, IIP3 -19.9 dBm | 0.029 (core only) |
+| Thesis Table 8-1, design 1 (sim.) | InP pHEMT | differential to single-ended | 0.4 to 1.4 | 30.0, 25.1 | 0.47, 0.83 | S11 -1.8, -1.3 dB | 180 | | |
+| Thesis Table 8-1, design 2 (sim.) | InP pHEMT | differential to single-ended | 0.4 to 1.4 | 29.0, 24.3 | 0.55, 0.95 | S11 -3.0, -6.2 dB | 180 | | |
+| Thesis Table 8-1, design 3 (sim.) | InP pHEMT | differential to single-ended | 0.4 to 1.4 | 22.0, 24.7 | 0.34, 0.78 | S11 -0.5, -0.9 dB | 825 | | |
+| Thesis Table 8-1, design 4 (sim.) | InP pHEMT | differential to single-ended | 0.4 to 1.4 | 20.0, 23.5 | 0.39, 0.90 | S11 -1.4, -4.0 dB | 176 | | |
+| Thesis Table 8-2, Arshad and others, 2009 (sim.) | InP, 1 um | differential to single-ended | 0.3 to 1.0 | 30 | under 0.6 | impedance 50 ohm | 300 | | |
+| Thesis Table 8-2, Wang and others, 2010 (meas.) | CMOS, 0.13 um | fully differential | 0.2 to 3.8 | 13 | under 3.4 | impedance 50 ohm | 5.8 (core) | | |
+| Thesis Table 8-2, Sobhy and others, 2011 (meas.) | CMOS, 90 nm | fully differential | 0.1 to 1.77 | 23 | under 2.4 | impedance 50 ohm | 2.8 (core) | | |
+| Thesis Table 8-2, the thesis's own design, 2012 (sim.) | InP, 1 um | differential to single-ended | 0.3 to 1.4 | 21 | under 0.9 | impedance 50 ohm | 176 | | |
 | Blaakmeer and others, 2008 (meas.) | CMOS, 65 nm, 1.2 V | single-ended to balanced | 0.1 to 6 | 15 | under 3.5 | | 21 | IIP3 above 0 dBm | 0.01 |
 
 The InP designs reach noise figures under 1 dB at six to thirty times the power, in a process that a wearable radio cannot carry. Against the CMOS designs, kilna gives more gain than the balun-LNA and the 0.13 um design, and a noise figure within 1 dB of the differential ones at typical, with its single-ended output driving 50 ohm directly. Its power and its linearity are the weak points (see Limits of this revision).
