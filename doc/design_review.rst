@@ -16,7 +16,7 @@ The plan of kilna was reviewed by reading and hand calculation before any sizing
      - After EN rises the input gates recharge through Rb into the bench's input DC blocks. With 10 kohm and 100 pF they are still 85 mV short at 2 us, while a start-up figure on the output common mode alone read settled.
      - serious
      - Rb is 5 kohm, every bench uses 50 pF input blocks, and the start-up figure needs both the o1 common mode within 20 mV of vcm_ref and the core's supply current within 2% of its final value.
-     - startup bench at every corner: 2.96 us at tt, 3.37 us at ss_cold (limit 5 us). The run with 1 nF blocks for the datasheet's wake-up time has not been made yet.
+     - startup bench at every corner: 2.96 us at tt, 3.37 us at ss_cold (limit 5 us). With 1 nF blocks (``make records``, benches/wakeup.sp, at commit 23dc7c5 with the records' files not yet committed) the wake-up takes 43.5 us at tt and 47.8 us at ss_cold from a grounded 50 ohm source, and 0.97 us and 1.16 us from a floating one.
    * - DR2
      - A dominant-pole capacitor on vcmfb large enough for phase margin (270 to 900 pF) slews too slowly for start-up, and a practical one gives 12 to 38 degrees.
      - serious
@@ -97,7 +97,7 @@ The plan of kilna was reviewed by reading and hand calculation before any sizing
      - Once kilna_core has its layout key, every bench simulates the extraction of its GDS, so a fault patched into the core's schematic alone leaves the simulated circuit unchanged.
      - serious
      - The feedback-length and CMFB-polarity faults patch the schematic and the layout script together, and their build draws the core again, so LVS still matches and the extraction carries the slip.
-     - faults check of signoff/kilna.toml: feedback_length caught by s11, cmfb_polarity by startup, enable_inverted by power_off. core_via in signoff/kilna_core.toml is caught by lvs.
+     - faults check of signoff/kilna.toml: feedback_length caught by s11, feedback_length_model (the same patch) by the cascade model's model_s11 row (-4.6 dB at ff_hot in the run at 23dc7c5), cmfb_polarity by startup, enable_inverted by power_off. core_via in signoff/kilna_core.toml is caught by lvs.
    * - R4-2
      - A headroom row that reads Vdsat of named devices fails on the extracted core, whose devices are renumbered and split per finger, and a scan of every device reads the end dummies as a false miss.
      - serious
