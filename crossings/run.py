@@ -75,6 +75,18 @@ def git(*arguments):
     return result.stdout.split() if result.returncode == 0 else []
 
 
+def bench_line(line, benches):
+    """A figure line of `signoff sim` for one of benches, as (bench, corner, at, figures, rest), else None.
+    figures maps each printed name to its text, or is None when a token is not name=number."""
+    match = LINE.match(line)
+    if not match or match.group(1) not in benches:
+        return None
+    bench, corner, at, rest = match.groups()
+    tokens = [FIGURE.match(token.strip()) for token in rest.split(",")]
+    figures = {token.group(1): token.group(2) for token in tokens} if all(tokens) else None
+    return bench, corner, at, figures, rest
+
+
 def number(text):
     """A single printed figure as a float, None for a range."""
     return None if text is None or ".." in text else float(text)
@@ -187,16 +199,15 @@ def simulate(label, config, benches, sweep, corners, crossings, failures):
         last = line.strip() or last
         if line.startswith("Not a sign-off. "):
             netlists = line.removeprefix("Not a sign-off. ").split("; runs in")[0]
-        match = LINE.match(line)
-        if not match or match.group(1) not in benches:
+        parsed = bench_line(line, benches)
+        if parsed is None:
             continue
-        bench, corner, at, rest = match.groups()
+        bench, corner, at, figures, rest = parsed
         crossing = expected.get(corner + at.replace(" ", "_").replace("=", "_"))
         if crossing is None:
             continue
-        tokens = [FIGURE.match(token.strip()) for token in rest.split(",")]
-        if all(tokens):
-            crossing.benches[bench] = {"figures": {token.group(1): token.group(2) for token in tokens}}
+        if figures is not None:
+            crossing.benches[bench] = {"figures": figures}
         else:
             crossing.benches[bench] = {"failure": rest}
         crossing.benches[bench]["folder"] = folder

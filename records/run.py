@@ -1,13 +1,16 @@
 #!/usr/bin/env python3
 """kilna recorded runs"""
 
-import re
 import subprocess
 import sys
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "crossings"))
+
+from run import bench_line, git  # noqa: E402
+
 DOCUMENT = "doc/records.md"
 CONFIG = "records/kilna_records.toml"
 CONFIG_RC = "records/kilna_records_rc.toml"
@@ -24,10 +27,6 @@ NF_MAX = 5.0
 # levels of benches/iip3.sp, in dBm below zero a tone
 LEVELS = [45, 40, 35]
 WAKEUP_CORNERS = ["tt", "ss_cold"]
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
-FIGURE = re.compile(rf"^(\w+)=((?:{NUMBER})(?:\.\.(?:{NUMBER}))?)$", re.IGNORECASE)
-LINE = re.compile(r"^(\w+) (\w+)((?: \w+=\S+)*): (.*)$")
 
 
 class Run:
@@ -57,14 +56,13 @@ class Run:
             print(line, end="", flush=True)
             line = line.rstrip("\n")
             last = line.strip() or last
-            match = LINE.match(line)
-            if not match or match.group(1) not in self.benches:
+            parsed = bench_line(line, self.benches)
+            if parsed is None:
                 continue
-            bench, corner, at, rest = match.groups()
+            bench, corner, at, figures, rest = parsed
             at = setting(at)
-            tokens = [FIGURE.match(token.strip()) for token in rest.split(",")]
-            if all(tokens):
-                self.results[(bench, corner, at)] = {token.group(1): token.group(2) for token in tokens}
+            if figures is not None:
+                self.results[(bench, corner, at)] = figures
             else:
                 self.failures.append(f"{self.folder}: {bench} at {corner}{' ' + at if at else ''}: {rest}")
         code = process.wait()
@@ -88,11 +86,6 @@ class Run:
             self.failures.append(f"{where}: {name} was printed more than once ({printed[name]})")
             return None
         return float(printed[name])
-
-
-def git(*arguments):
-    result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-    return result.stdout.split() if result.returncode == 0 else []
 
 
 def cpad_text(steps):
