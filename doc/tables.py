@@ -151,12 +151,20 @@ def cell(text):
     return text.replace("|", "\\|")
 
 
-def table():
+def runs():
+    """Each configuration's report, its figures by row and the commit whose files its run read, read once."""
+    loaded = {}
+    for name, _ in CONFIGS:
+        report, found = values(name)
+        loaded[name] = report, found, inputs_commit(report.get("inputs", {})) or "not recorded"
+    return loaded
+
+
+def table(loaded):
     lines = ["| Row | Limit | Typical | Worst | Where | From | Run |", "|---|---|---|---|---|---|---|"]
     missing = []
     for name, source in CONFIGS:
-        report, found = values(name)
-        commit = inputs_commit(report.get("inputs", {})) or "not recorded"
+        report, found, commit = loaded[name]
         for row in load(f"signoff/{name}.toml"):
             points = found.get(row["name"])
             if not points:
@@ -190,9 +198,8 @@ def printed(path, name):
     raise TableError(f"{path.relative_to(ROOT)} prints no {name}")
 
 
-def more():
-    report, _ = values("kilna")
-    commit = inputs_commit(report.get("inputs", {})) or "not recorded"
+def more(loaded):
+    commit = loaded["kilna"][2]
     spec = ROOT / "build" / "signoff" / "kilna" / "spec"
     lines = ["| Figure | Typical | Worst | Where | From | Run |", "|---|---|---|---|---|---|"]
     for what, bench, name, file, pick, unit, scale in MORE:
@@ -222,7 +229,8 @@ def splice(text, begin, end, lines):
 def main():
     argparse.ArgumentParser(description=__doc__).parse_args()
     print("reading the sign-off runs of " + ", ".join(name for name, _ in CONFIGS), flush=True)
-    rows, figures = table(), more()
+    loaded = runs()
+    rows, figures = table(loaded), more(loaded)
     text = splice(splice(DATASHEET.read_text(), BEGIN, END, rows), BEGIN_MORE, END_MORE, figures)
     DATASHEET.write_text(text)
     print(f"wrote {len(rows) - 2} rows and {len(figures) - 2} more figures into {DATASHEET.relative_to(ROOT)}",
