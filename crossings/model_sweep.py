@@ -3,13 +3,13 @@
 
 import argparse
 import shutil
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 import skrf
+
+from kilna import simrun
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "crossings"))
@@ -112,31 +112,21 @@ def read_back(path):
 
 def touchstone(corners, out):
     """The model's mixed-mode two-port with noise data at each corner, in out, read back with scikit-rf."""
-    folder = f"{out}/touchstone-run"
-    command = ["signoff", "sim", CONFIG, "model_touchstone", "--corner", ",".join(corners), "--samples", "0",
-               "-j", str(run.JOBS), "--out", folder]
-    print("$ " + " ".join(command), flush=True)
-    start = time.monotonic()
-    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    printed = {}
-    for line in process.stdout:
-        print(line, end="", flush=True)
-        parsed = run.bench_line(line.rstrip("\n"), ["model_touchstone"])
-        if parsed is not None and parsed[3] is not None:
-            printed[parsed[1]] = parsed[3]
-    code = process.wait()
-    print(f"== touchstone: signoff sim took {time.monotonic() - start:.0f} s", flush=True)
+    sim = simrun.Run(CONFIG, ["model_touchstone"], corners, f"{out}/touchstone-run", samples=0, jobs=run.JOBS,
+                     root=ROOT).go()
+    printed = {line.corner: line.figures for line in sim.printed if line.figures is not None}
+    print(f"== touchstone: signoff sim took {sim.seconds:.0f} s", flush=True)
 
     # copy each file out, then compare scikit-rf's reading with the transistors
-    failures = [] if code == 0 else [f"signoff sim exited with {code}"]
+    failures = list(sim.failures) + (["signoff sim exited with 1"] if sim.code == 1 else [])
     for corner in corners:
-        source = ROOT / folder / "spec" / "model_touchstone" / corner / "model.s2p"
+        source = ROOT / sim.folder / "spec" / "model_touchstone" / corner / "model.s2p"
         if not source.exists():
             failures.append(f"{corner}: no model.s2p")
             continue
         target = ROOT / out / f"kilna_{corner}.s2p"
         shutil.copyfile(source, target)
-        transistors = run.number(printed.get(corner, {}).get("nf_transistors_1g_db"))
+        transistors = simrun.number(printed.get(corner, {}).get("nf_transistors_1g_db"))
         if transistors is None:
             failures.append(f"{corner}: signoff printed no nf_transistors_1g_db")
             continue

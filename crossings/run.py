@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 """kilna crossings run"""
 
-import csv
 import hashlib
-import re
 import subprocess
 import sys
-import time
 import tomllib
 from pathlib import Path
+
+from kilna import simrun
 
 ROOT = Path(__file__).resolve().parents[1]
 DOCUMENT = "doc/crossings.md"
@@ -41,101 +40,6 @@ SWEEPS = [
     ("typical", ["tt"], [("temp", (-20, 27, 85))]),
 ]
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
-FIGURE = re.compile(rf"^(\w+)=((?:{NUMBER})(?:\.\.(?:{NUMBER}))?)$", re.IGNORECASE)
-LINE = re.compile(r"^(\w+) (\w+)((?: \w+=\S+)*): (.*)$")
-
-# signoff's verdict on a row, 'row NAME, STATUS: VALUE UNIT (LIMITS) at WHERE; N values from A to B, M outside'
-VERDICT = re.compile(r"^row ([\w.+-]+), (not measured|(?:met|missed|measured)(?: on the schematic)?): (.*)$")
-JUDGED = re.compile(rf"^(?P<value>{NUMBER})(?: (?P<unit>[^\s(]+))? \((?P<limits>no limit|at least (?P<least>{NUMBER})"
-                    rf"(?:, at most (?P<most>{NUMBER}))?|at most (?P<only_most>{NUMBER}))\) at (?P<where>[^;]+)"
-                    rf"(?:; (?P<count>\d+) values from (?:{NUMBER}) to (?:{NUMBER})(?:, (?P<outside>\d+) outside)?)?$",
-                    re.IGNORECASE)
-
-# a fundamental that benches/iip3.sp printed at one level, in dBm below zero a tone
-TONE_LEVEL = re.compile(r"^fund_m(\d+)_dbm$")
-
-
-def tone_levels(figures):
-    """The levels at which benches/iip3.sp printed a fundamental, in dBm below zero, quietest first."""
-    return sorted((int(match[1]) for match in map(TONE_LEVEL.match, figures) if match), reverse=True)
-
-
-class VerdictError(Exception):
-    """A verdict line of signoff sim that this script cannot read, or values that disagree with it."""
-
-
-class Verdict:
-    """One row's verdict as signoff sim printed it, over the runs of one command."""
-
-    def __init__(self, line):
-        match = VERDICT.match(line)
-        if not match:
-            raise VerdictError(f"unparsed verdict line: {line!r}")
-        self.name, self.status, self.text = match.groups()
-        self.measured = self.status != "not measured"
-        self.value = self.least = self.most = None
-        self.unit, self.limits, self.where, self.count, self.outside = "", "", "", 0, 0
-        if not self.measured:
-            return
-        judged = JUDGED.match(self.text)
-        if not judged:
-            raise VerdictError(f"unparsed verdict line: {line!r}")
-        self.value = float(judged["value"])
-        self.unit = judged["unit"] or ""
-        self.limits = judged["limits"]
-        self.least = float(judged["least"]) if judged["least"] else None
-        most = judged["most"] or judged["only_most"]
-        self.most = float(most) if most else None
-        self.where = judged["where"].strip()
-        self.count = int(judged["count"] or 1)
-        self.outside = int(judged["outside"] or 0) if judged["count"] else int(self.beyond(self.value))
-        if self.status.startswith("missed") != (self.outside > 0):
-            raise VerdictError(f"a verdict whose status and values disagree: {line!r}")
-
-    def beyond(self, value):
-        """Whether value lies outside the limits that signoff stated in this verdict."""
-        return (self.least is not None and value < self.least) or (self.most is not None and value > self.most)
-
-    def margin(self, value):
-        bars = [value - self.least] if self.least is not None else []
-        bars += [self.most - value] if self.most is not None else []
-        return min(bars, default=0.0)
-
-    def limit_text(self):
-        return self.limits.replace(", ", " and ") + (f" {self.unit}" if self.unit else "")
-
-
-def verdict_line(line):
-    """A Verdict for a line that starts 'row ', else None; a line that starts so but does not parse is an error."""
-    return Verdict(line) if line.startswith("row ") else None
-
-
-def row_values(folder, verdicts):
-    """{row: [(where, value)]} from a command's values.csv, held to the count and the outside count of its verdicts."""
-    path = ROOT / folder / "spec" / "values.csv"
-    try:
-        with open(path, newline="") as handle:
-            table = list(csv.DictReader(handle))
-    except OSError as error:
-        raise VerdictError(f"{path.relative_to(ROOT)}: cannot read it: {error.strerror or error}") from None
-    values = {}
-    for entry in table:
-        try:
-            values.setdefault(entry["row"], []).append((entry["where"], float(entry["value"])))
-        except (KeyError, TypeError, ValueError):
-            raise VerdictError(f"{path.relative_to(ROOT)}: unparsed line {entry}") from None
-    for verdict in verdicts:
-        found = values.get(verdict.name, [])
-        if not verdict.measured:
-            continue
-        outside = sum(verdict.beyond(value) for _, value in found)
-        if len(found) != verdict.count or outside != verdict.outside:
-            raise VerdictError(f"{path.relative_to(ROOT)}: row {verdict.name} holds {len(found)} values, {outside} "
-                               f"outside its limits, where signoff printed {verdict.count} and {verdict.outside}")
-    return values
-
-
 def load(path, seen=None):
     """Corners and rows of a configuration and of everything it includes."""
     seen = set() if seen is None else seen
@@ -165,23 +69,6 @@ def inputs():
 def git(*arguments):
     result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
     return result.stdout.split() if result.returncode == 0 else []
-
-
-def bench_line(line, benches):
-    """A figure line of `signoff sim` for one of benches, as (bench, corner, at, figures, rest), else None.
-    figures maps each printed name to its text, or is None when a token is not name=number."""
-    match = LINE.match(line)
-    if not match or match.group(1) not in benches:
-        return None
-    bench, corner, at, rest = match.groups()
-    tokens = [FIGURE.match(token.strip()) for token in rest.split(",")]
-    figures = {token.group(1): token.group(2) for token in tokens} if all(tokens) else None
-    return bench, corner, at, figures, rest
-
-
-def number(text):
-    """A single printed figure as a float, None for a range."""
-    return None if text is None or ".." in text else float(text)
 
 
 class Crossing:
@@ -252,7 +139,7 @@ class Judgement:
         return not self.scope and self.status() in ("missed", "not measured")
 
     def mark(self, text):
-        value = number(text)
+        value = simrun.number(text)
         if value is None or not self.beyond(value):
             return text
         return f"{text} (beyond)" if self.scope else f"**{text} MISS**"
@@ -286,11 +173,8 @@ def sweep_points(sweep, corners):
 def simulate(label, config, benches, sweep, corners, crossings, failures, rows=None):
     """Run one sweep through signoff sim and file each printed line under its crossing, each verdict under its row."""
     name, bases, axes = sweep
-    folder = f"{OUT}/crossings-{label}-{name}"
-    command = ["signoff", "sim", config, *benches, "--corner", ",".join(bases), "--samples", "0",
-               "-j", str(JOBS), "--out", folder]
-    for axis, values in axes:
-        command += ["--at", f"{axis}=" + ",".join(f"{value:g}" for value in values)]
+    at = [f"{axis}=" + ",".join(f"{value:g}" for value in values) for axis, values in axes]
+    run = simrun.Run(config, benches, bases, f"{OUT}/crossings-{label}-{name}", at, samples=0, jobs=JOBS, root=ROOT)
 
     # share each crossing with the other configuration
     expected = {}
@@ -299,67 +183,40 @@ def simulate(label, config, benches, sweep, corners, crossings, failures, rows=N
         crossing = crossings.setdefault((corner, crossing.temp, crossing.vdd), crossing)
         expected[crossing.folder] = crossing
 
-    # stream signoff's output and keep each bench line and verdict
-    print("$ " + " ".join(command), flush=True)
-    start = time.monotonic()
-    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    last = ""
-    netlists = ""
-    verdicts = []
-    for line in process.stdout:
-        print(line, end="", flush=True)
-        line = line.rstrip("\n")
-        last = line.strip() or last
-        if line.startswith("Not a sign-off. "):
-            netlists = line.removeprefix("Not a sign-off. ").split("; runs in")[0]
-        try:
-            verdict = verdict_line(line)
-        except VerdictError as error:
-            failures.append(f"{folder}: {error}")
-            continue
-        if verdict is not None:
-            verdicts.append(verdict)
-            continue
-        parsed = bench_line(line, benches)
-        if parsed is None:
-            continue
-        bench, corner, at, figures, rest = parsed
-        crossing = expected.get(corner + at.replace(" ", "_").replace("=", "_"))
+    # file each printed line under its crossing
+    run.go()
+    failures += run.unread
+    for printed in run.printed:
+        crossing = expected.get(simrun.folder_name(f"{printed.corner} {printed.at}"))
         if crossing is None:
             continue
-        if figures is not None:
-            crossing.benches[bench] = {"figures": figures}
+        if printed.figures is not None:
+            crossing.benches[printed.bench] = {"figures": printed.figures}
         else:
-            crossing.benches[bench] = {"failure": rest}
-        crossing.benches[bench]["folder"] = folder
-    code = process.wait()
-    seconds = time.monotonic() - start
+            crossing.benches[printed.bench] = {"failure": printed.rest}
+        crossing.benches[printed.bench]["folder"] = run.folder
 
     # fail a bench that printed nothing at a crossing
     reason = "signoff printed no line for this bench"
-    if code not in (0, 1):
-        reason = f"signoff sim exited with {code}: {last}"
+    if run.code not in (0, 1):
+        reason = f"signoff sim exited with {run.code}: {run.last}"
     for crossing in expected.values():
         for bench in benches:
-            entry = crossing.benches.setdefault(bench, {"failure": reason, "folder": folder})
+            entry = crossing.benches.setdefault(bench, {"failure": reason, "folder": run.folder})
             if "failure" in entry:
                 failures.append(f"{bench} at {crossing.label()}: {entry['failure']}")
 
     # file the verdicts and the values they cover under their rows
     if rows is not None:
-        try:
-            values = row_values(folder, verdicts) if verdicts else {}
-        except VerdictError as error:
-            failures.append(f"{folder}: {error}")
-            values = {}
-        for verdict in verdicts:
+        failures += run.unvalued
+        for verdict in run.verdicts:
             if verdict.name not in rows:
-                failures.append(f"{folder}: a verdict on row {verdict.name}, which {config} does not hold")
+                failures.append(f"{run.folder}: a verdict on row {verdict.name}, which {config} does not hold")
                 continue
             rows[verdict.name].verdicts.append(verdict)
-            rows[verdict.name].values += values.get(verdict.name, [])
-    return {"command": " ".join(command), "config": config, "seconds": seconds, "count": len(expected),
-            "netlists": netlists}
+            rows[verdict.name].values += run.values.get(verdict.name, [])
+    return {"command": run.text(), "config": config, "seconds": run.seconds, "count": len(expected),
+            "netlists": run.netlists}
 
 
 def holder(bench, crossing):

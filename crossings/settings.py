@@ -2,15 +2,12 @@
 """kilna gain settings"""
 
 import argparse
-import subprocess
 import sys
-import time
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "crossings"))
+from kilna import simrun
 
-import run  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 SETTINGS = [0, 1, 2, 3]
 CORNER = "tt"
@@ -35,35 +32,31 @@ COLUMNS = [
 
 def simulate(config, bench, extra, folder):
     """One signoff sim over every setting at once; {setting: figures} from its figure lines."""
-    command = ["signoff", "sim", config, bench, "--corner", CORNER, "--at",
-               "gain=" + ",".join(str(setting) for setting in SETTINGS), *extra, "-j", str(run.JOBS), "--out", folder]
-    print("$ " + " ".join(command), flush=True)
-    start = time.monotonic()
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    print(f"   {bench}: exit {result.returncode} after {time.monotonic() - start:.0f} s", flush=True)
+    at = ["gain=" + ",".join(str(setting) for setting in SETTINGS), *extra]
+    run = simrun.Run(config, [bench], [CORNER], folder, at, echo=False, root=ROOT).go()
+    print(f"   {bench}: exit {run.code} after {run.seconds:.0f} s", flush=True)
     found = {}
-    for line in result.stdout.split("\n"):
-        parsed = run.bench_line(line, {bench})
-        if parsed is None or parsed[1] != CORNER:
+    for printed in run.printed:
+        if printed.corner != CORNER:
             continue
-        at = dict(token.split("=") for token in parsed[2].split())
-        if parsed[3] is None:
-            print(f"   {bench} at {parsed[2].strip()}: {parsed[4]}", flush=True)
+        if printed.figures is None:
+            print(f"   {bench} at {printed.at}: {printed.rest}", flush=True)
             continue
-        found[round(float(at["gain"]))] = parsed[3]
-    return found, result.returncode
+        at = dict(token.split("=") for token in printed.at.split())
+        found[round(float(at["gain"]))] = printed.figures
+    return found, run.code, run.unread + run.unvalued
 
 
 def cell(figures, name, decimals):
     figures = figures or {}
-    levels = run.tone_levels(figures)
+    levels = simrun.tone_levels(figures)
     if name == "highest":
-        value = run.number(figures.get(f"iip3_m{levels[-1]}_dbm")) if levels else None
+        value = simrun.number(figures.get(f"iip3_m{levels[-1]}_dbm")) if levels else None
         return "**MISSING**" if value is None else f"{value:.{decimals}f} at -{levels[-1]}"
     if name == "first slope":
-        value = run.number(figures.get(f"im3_slope_m{levels[0]}_m{levels[1]}")) if len(levels) > 1 else None
+        value = simrun.number(figures.get(f"im3_slope_m{levels[0]}_m{levels[1]}")) if len(levels) > 1 else None
         return "**MISSING**" if value is None else f"{value:.{decimals}f} (-{levels[0]} to -{levels[1]})"
-    value = run.number(figures.get(name))
+    value = simrun.number(figures.get(name))
     return "**MISSING**" if value is None else f"{value:.{decimals}f}"
 
 
@@ -76,7 +69,7 @@ def main():
 
     # the cascade and the transistors' small-signal figures in every setting
     print(f"== settings: the model bench at {CORNER} in every gain setting, with each stage's two tones", flush=True)
-    results = {"model": simulate("signoff/kilna.toml", "model", ["--at", "two_tone=1"], f"{arguments.out}/model")}
+    results = {"model": simulate("signoff/kilna.toml", "model", ["two_tone=1"], f"{arguments.out}/model")}
     if arguments.transistors_iip3:
         print(f"== settings: the whole amplifier's two-tone bench at {CORNER} in every gain setting", flush=True)
         results["iip3"] = simulate("records/kilna_records.toml", "iip3", [], f"{arguments.out}/iip3")
@@ -104,12 +97,15 @@ def main():
     if not arguments.transistors_iip3:
         print("The whole amplifier's two-tone bench was not run (--transistors-iip3 runs it).", flush=True)
 
-    failed = [bench for bench, (_, code) in results.items() if code != 0]
+    failed = [bench for bench, (_, code, _) in results.items() if code != 0]
+    unread = [failure for _, _, failures in results.values() for failure in failures]
     for item in missing:
         print(f"missing: {item}", flush=True)
+    for item in unread:
+        print(f"failed: {item}", flush=True)
     if failed:
         print(f"failed: signoff sim of {', '.join(failed)}", flush=True)
-    return 1 if missing or failed else 0
+    return 1 if missing or failed or unread else 0
 
 
 if __name__ == "__main__":

@@ -1,15 +1,17 @@
 #!/usr/bin/env python3
 """kilna recorded runs"""
 
-import subprocess
+import argparse
+import statistics
 import sys
-import time
 from pathlib import Path
+
+from kilna import simrun
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "crossings"))
 
-from run import VerdictError, bench_line, git, load, row_values, tone_levels, verdict_line  # noqa: E402
+from run import git, load  # noqa: E402
 
 DOCUMENT = "doc/records.md"
 CONFIG = "records/kilna_records.toml"
@@ -31,80 +33,17 @@ PAD_FIGURES = ["sp.s11_max_db", "noise.nf_max_db"]
 WAKEUP_AT = "cblock=1e-9"
 WAKEUP_CORNERS = ["tt", "ss_cold"]
 
+# the common-mode ratio of every setting over mismatch samples
+CMRR_CORNERS = ["tt", "ss_hot"]
+CMRR_SAMPLES = 30
+CMRR_FIGURES = ["ratio_db", "voltage_ratio_db"]
 
-class Run:
-    """One signoff sim command and the figures it printed, by bench, corner and setting."""
+SECTIONS = ["iip3", "p1db", "cmrr", "pad", "wakeup"]
 
-    def __init__(self, config, benches, corners, out, at=()):
-        self.command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners), "-j", str(JOBS),
-                        "--out", out]
-        for text in at:
-            self.command += ["--at", text]
-        self.config = config
-        self.benches = benches
-        self.folder = out
-        self.results = {}
-        self.verdicts = {}
-        self.values = {}
-        self.failures = []
-        self.seconds = 0.0
 
-    def text(self):
-        return " ".join(self.command)
-
-    def go(self):
-        print(f"$ {self.text()}", flush=True)
-        start = time.monotonic()
-        process = subprocess.Popen(self.command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                   text=True)
-        last = ""
-        for line in process.stdout:
-            print(line, end="", flush=True)
-            line = line.rstrip("\n")
-            last = line.strip() or last
-            try:
-                verdict = verdict_line(line)
-            except VerdictError as error:
-                self.failures.append(f"{self.folder}: {error}")
-                continue
-            if verdict is not None:
-                self.verdicts[verdict.name] = verdict
-                continue
-            parsed = bench_line(line, self.benches)
-            if parsed is None:
-                continue
-            bench, corner, at, figures, rest = parsed
-            at = setting(at)
-            if figures is not None:
-                self.results[(bench, corner, at)] = figures
-            else:
-                self.failures.append(f"{self.folder}: {bench} at {corner}{' ' + at if at else ''}: {rest}")
-        code = process.wait()
-        self.seconds = time.monotonic() - start
-        if code not in (0, 1):
-            self.failures.append(f"{self.folder}: signoff sim exited with {code}: {last}")
-        if self.verdicts:
-            try:
-                self.values = row_values(self.folder, self.verdicts.values())
-            except VerdictError as error:
-                self.failures.append(f"{self.folder}: {error}")
-        print(f"== records: took {self.seconds:.0f} s", flush=True)
-
-    def figure(self, bench, corner, name, at=""):
-        """One figure as a float, or a failure noted against this run."""
-        printed = self.results.get((bench, corner, at))
-        where = f"{self.folder}: {bench} at {corner}{' ' + at if at else ''}"
-        if printed is None:
-            if not any(failure.startswith(where) for failure in self.failures):
-                self.failures.append(f"{where}: signoff printed no line for this bench")
-            return None
-        if name not in printed:
-            self.failures.append(f"{where}: printed no {name}")
-            return None
-        if ".." in printed[name]:
-            self.failures.append(f"{where}: {name} was printed more than once ({printed[name]})")
-            return None
-        return float(printed[name])
+def sim(config, benches, corners, out, at=(), samples=None, jobs=JOBS):
+    """One signoff sim command whose printed settings are spelled as setting() spells them."""
+    return simrun.Run(config, benches, corners, out, at, samples=samples, jobs=jobs, key=setting, root=ROOT)
 
 
 def cpad_text(steps):
@@ -148,7 +87,7 @@ def show(value, digits=2):
 
 def levels(run, corner, at):
     """The tone levels that benches/iip3.sp printed at one setting, in dBm below zero, loudest last."""
-    return tone_levels(run.results.get(("iip3", corner, at), {}))
+    return simrun.tone_levels(run.figures.get(("iip3", corner, at), {}))
 
 
 def iip3_section(run):
@@ -205,6 +144,88 @@ def p1db_section(run):
     return lines
 
 
+def cmrr_row(run):
+    """The row on cmrr.ratio_db without a setting of its own, which holds every sample's ratio."""
+    specs = load(run.config)["spec"]
+    names = [spec["name"] for spec in specs if spec["figure"] == "cmrr.ratio_db" and not spec.get("at")]
+    if len(names) != 1 or run.verdict(names[0]) is None:
+        run.failures.append(f"{run.folder}: no single row with a verdict on cmrr.ratio_db among {names or 'none'}")
+        return None
+    return names[0]
+
+
+def cmrr_samples(run, row):
+    """{(corner, settings): {sample: {figure: value}}}, ratio_db from values.csv and voltage_ratio_db from post.log."""
+    found = {}
+    for where, value in run.values.get(row, []):
+        try:
+            corner, at, sample = simrun.place(where)
+            logged = run.logged("cmrr", where)
+        except simrun.ResultError as error:
+            run.failures.append(f"{run.folder}: {error}")
+            continue
+        if sample is None:
+            run.failures.append(f"{run.folder}: row {row} at {where} is not a mismatch sample")
+            continue
+
+        # hold the post's own ratio to the row's value of the same run
+        if "ratio_db" not in logged or abs(logged["ratio_db"] - value) > 1e-6 * max(1.0, abs(value)):
+            run.failures.append(f"{run.folder}: cmrr at {where}: post.log gives ratio_db {logged.get('ratio_db')}, "
+                                f"values.csv {value}")
+        found.setdefault((corner, setting(at)), {})[sample] = {"ratio_db": value,
+                                                               "voltage_ratio_db": logged.get("voltage_ratio_db")}
+    return found
+
+
+def cmrr_cells(run, corner, at, samples, name):
+    """The worst sample and the median of one figure, each checked against signoff's printed spread."""
+    where = run.where("cmrr", corner, at)
+    values = {sample: figures[name] for sample, figures in samples.items() if figures.get(name) is not None}
+    if len(values) != len(samples):
+        run.failures.append(f"{where}: {name} is missing in {len(samples) - len(values)} samples")
+    if not values:
+        return ["**missing**", "**missing**"]
+    worst = min(values, key=values.get)
+    try:
+        least, greatest, _ = simrun.spread(run.spreads.get(("cmrr", corner, at), {}).get(name))
+    except simrun.ResultError as error:
+        run.failures.append(f"{where}: {name}: {error}")
+    else:
+        for printed, own in [(least, values[worst]), (greatest, max(values.values()))]:
+            if abs(printed - own) > 1e-4 * max(1.0, abs(own)):
+                run.failures.append(f"{where}: {name} spans {least:g} to {greatest:g} as printed, "
+                                    f"{values[worst]:g} to {max(values.values()):g} in the samples read")
+                break
+    return [f"{show(values[worst])} (sample {worst})", show(statistics.median(values.values()))]
+
+
+def cmrr_section(run, corners, count):
+    lines = ["## Common-mode ratio in every setting", "",
+             "The cmrr bench prints two ratios at 1 GHz. ratio_db is Ssd21 over Ssc21, the figure of the cmrr row. "
+             "voltage_ratio_db is vout/(vinp - vinn) over vout/((vinp + vinn)/2), which sits 6.02 dB below it by "
+             "the 100 and 25 ohm references alone and is judged by no row. The bench runs here in every gain "
+             f"setting with {count} fixed-seed mismatch samples at {', '.join(corners)}. Each sample's ratio_db is "
+             "read from the row's values in values.csv and its voltage_ratio_db from the same run's post.log, and "
+             "the least and greatest of each must agree with the spread that `signoff sim` printed. The worst "
+             "sample is the lowest. Because `--corner` takes the place of each row's corners, the same command "
+             "also runs the row at 85 C and 1.62 V (cmrr_hot_low_supply) at these corners, and those runs are "
+             "left out of the table.", "",
+             "| Setting | Corner | Samples | ratio_db, worst (dB) | ratio_db, median (dB) | "
+             "voltage_ratio_db, worst (dB) | voltage_ratio_db, median (dB) |", "|---|---|---|---|---|---|---|"]
+    row = cmrr_row(run)
+    found = cmrr_samples(run, row) if row else {}
+    for value in SETTINGS:
+        at = gain_key(value)
+        for corner in corners:
+            samples = found.get((corner, at), {})
+            if sorted(samples) != list(range(1, count + 1)):
+                run.failures.append(f"{run.where('cmrr', corner, at)}: {len(samples)} of {count} samples read")
+            cells = [cell for name in CMRR_FIGURES for cell in cmrr_cells(run, corner, at, samples, name)]
+            lines.append(f"| {value} | {corner} | {len(samples)} | " + " | ".join(cells) + " |")
+    lines += [""]
+    return lines
+
+
 def largest(steps, holds):
     """The largest step up to which every step holds, and whether a step above it fails."""
     best = None
@@ -219,9 +240,9 @@ def pad_rows(run):
     """The rows on the pad figures without a setting of their own, with signoff's verdict on each."""
     rows = [spec["name"] for spec in load(run.config)["spec"] if spec["figure"] in PAD_FIGURES and not spec.get("at")]
     for name in rows:
-        if name not in run.verdicts:
+        if run.verdict(name) is None:
             run.failures.append(f"{run.folder}: signoff printed no verdict on row {name}")
-    return [name for name in rows if name in run.verdicts]
+    return [name for name in rows if run.verdict(name) is not None]
 
 
 def pad_table(run, steps, corners):
@@ -239,7 +260,7 @@ def pad_table(run, steps, corners):
             s21 = run.figure("sp", corner, "s21_min_db", at)
             nf = run.figure("noise", corner, "nf_max_db", at)
             judged = {name: values.get((name, corner, at)) for name in rows}
-            missed = [name for name, value in judged.items() if value is None or run.verdicts[name].beyond(value)]
+            missed = [name for name, value in judged.items() if value is None or run.verdict(name).beyond(value)]
             if any(value is None for value in judged.values()) or not rows:
                 verdict = "**not measured**"
             elif missed:
@@ -261,7 +282,7 @@ def pad_result(label, found):
 
 
 def row_limits(run):
-    return " and ".join(f"{name} ({run.verdicts[name].limit_text()})" for name in pad_rows(run)) or "none"
+    return " and ".join(f"{name} ({run.verdict(name).limit_text()})" for name in pad_rows(run)) or "none"
 
 
 def pad_section(run, run_rc):
@@ -331,13 +352,14 @@ def wakeup_section(run):
     return lines
 
 
-def write(runs, revision, state, sections, failures):
+def write(runs, revision, state, sections, failures, left_out):
     lines = [
         "<!-- Generated by records/run.py (make records). Edit the script, not this file. -->", "",
         "# Recorded runs", "",
         "Some figures of the datasheet come from runs of their own, outside CI: the third-order intercept and "
-        "the compression point of every gain setting at tt, the largest pad and ESD capacitance a pin may add, "
-        "and the wake-up time with 1 nF input DC blocks. Each runs on the whole amplifier through `signoff sim`, "
+        "the compression point of every gain setting at tt, the common-mode ratio of every gain setting over "
+        f"mismatch samples at {' and '.join(CMRR_CORNERS)}, the largest pad and ESD capacitance a pin may add, and "
+        "the wake-up time with 1 nF input DC blocks. Each runs on the whole amplifier through `signoff sim`, "
         "with kilna_core simulated from its Magic extraction and kilna_bias, kilna_diso and kilna_sf from their "
         "schematics.", "",
         "## Running it", "",
@@ -346,7 +368,13 @@ def write(runs, revision, state, sections, failures):
         "with capacitance, \"c\"). Every other run takes a bench of signoff/kilna.toml, or of "
         f"{CONFIG_RC} (core extracted with resistance, \"rc\"), with a deck parameter set through `--at`. "
         f"{CONFIG} is not in signoff/, so CI never runs the two-tone bench. The script needs {GDS} from "
-        "`make layout`.", "",
+        "`make layout`. While you work, `--only` runs some of the sections, and `--samples` and `--cmrr-corner` "
+        "shorten the common-mode run.", "",
+    ]
+    if left_out:
+        lines += [f"**This record is partial.** It was written with `--only`, so {', '.join(left_out)} did not run, "
+                  "and it must not replace the whole record.", ""]
+    lines += [
         f"The figures below come from revision {revision}, {state}. The commands ran one after another:", "",
         "| Command | Wall time |", "|---|---|",
     ]
@@ -359,12 +387,27 @@ def write(runs, revision, state, sections, failures):
         lines += ["These runs did not give their figures, or did not settle. Each counts as a failure.", ""]
         lines += [f"- {failure}" for failure in failures]
     else:
-        lines += ["Every run gave each of its figures, and every wake-up run ended settled."]
+        settled = "" if "wakeup" in left_out else ", and every wake-up run ended settled"
+        lines += [f"Every run gave each of its figures{settled}."]
     lines += [""]
     (ROOT / DOCUMENT).write_text("\n".join(lines))
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--samples", type=int, default=CMRR_SAMPLES,
+                        help=f"mismatch samples of the common-mode ratio at each corner (default {CMRR_SAMPLES})")
+    parser.add_argument("--cmrr-corner", default=",".join(CMRR_CORNERS),
+                        help="corners of the common-mode ratio, comma-separated")
+    parser.add_argument("--jobs", type=int, default=JOBS, help=f"simulations at once (default {JOBS})")
+    parser.add_argument("--only", default=",".join(SECTIONS),
+                        help=f"sections to run, comma-separated, of {', '.join(SECTIONS)} (default all)")
+    arguments = parser.parse_args()
+    only = arguments.only.split(",")
+    if set(only) - set(SECTIONS) or arguments.samples < 1 or arguments.jobs < 1:
+        parser.error(f"--only takes {', '.join(SECTIONS)}, and --samples and --jobs at least 1")
+    cmrr_corners = arguments.cmrr_corner.split(",")
+
     if not (ROOT / GDS).exists():
         print(f"== records: {GDS} is missing; run make layout first", file=sys.stderr, flush=True)
         return 1
@@ -376,27 +419,44 @@ def main():
                          + git("ls-files", "--others", "--exclude-standard", "--", *folders)))
     state = f"with uncommitted changes to {', '.join(changed)}" if changed else "with no uncommitted changes"
 
-    # run the two-tone, compression, pad and wake-up benches
+    # run the two-tone, compression, common-mode, pad and wake-up benches
     settings = gain_text(SETTINGS)
-    iip3 = Run(CONFIG, ["iip3"], ["tt"], "build/records-iip3-tt", [settings])
-    p1db = Run(CONFIG, ["p1db"], ["tt"], "build/records-p1db-tt", [settings])
-    pad = Run(CONFIG, ["sp", "noise"], PAD_CORNERS, "build/records-pad-c", [cpad_text(PAD_STEPS), "gain=3"])
-    pad_rc = Run(CONFIG_RC, ["sp", "noise"], PAD_CORNERS_RC, "build/records-pad-rc",
-                 [cpad_text(PAD_STEPS_RC), "gain=3"])
-    wakeup = Run(CONFIG, ["startup"], WAKEUP_CORNERS, "build/records-wakeup", [WAKEUP_AT])
-    runs = [iip3, p1db, pad, pad_rc, wakeup]
+    jobs = arguments.jobs
+    planned = {
+        "iip3": [sim(CONFIG, ["iip3"], ["tt"], "build/records-iip3-tt", [settings], jobs=jobs)],
+        "p1db": [sim(CONFIG, ["p1db"], ["tt"], "build/records-p1db-tt", [settings], jobs=jobs)],
+        "cmrr": [sim(CONFIG, ["cmrr"], cmrr_corners, "build/records-cmrr", [settings], samples=arguments.samples,
+                    jobs=jobs)],
+        "pad": [sim(CONFIG, ["sp", "noise"], PAD_CORNERS, "build/records-pad-c", [cpad_text(PAD_STEPS), "gain=3"],
+                    jobs=jobs),
+                sim(CONFIG_RC, ["sp", "noise"], PAD_CORNERS_RC, "build/records-pad-rc",
+                    [cpad_text(PAD_STEPS_RC), "gain=3"], jobs=jobs)],
+        "wakeup": [sim(CONFIG, ["startup"], WAKEUP_CORNERS, "build/records-wakeup", [WAKEUP_AT], jobs=jobs)],
+    }
+    runs = [run for name in SECTIONS if name in only for run in planned[name]]
     for run in runs:
         print(f"== records: {', '.join(run.benches)} at {run.command[run.command.index('--corner') + 1]}",
               flush=True)
         run.go()
+        print(f"== records: took {run.seconds:.0f} s", flush=True)
 
     # write the record, failures included
-    sections = [iip3_section(iip3), p1db_section(p1db), pad_section(pad, pad_rc), wakeup_section(wakeup)]
+    writers = {
+        "iip3": lambda: iip3_section(planned["iip3"][0]),
+        "p1db": lambda: p1db_section(planned["p1db"][0]),
+        "cmrr": lambda: cmrr_section(planned["cmrr"][0], cmrr_corners, arguments.samples),
+        "pad": lambda: pad_section(*planned["pad"]),
+        "wakeup": lambda: wakeup_section(planned["wakeup"][0]),
+    }
+    sections = [writers[name]() for name in SECTIONS if name in only]
+    left_out = [name for name in SECTIONS if name not in only]
     failures = list(dict.fromkeys(failure for run in runs for failure in run.failures))
-    write(runs, revision, state, sections, failures)
+    write(runs, revision, state, sections, failures, left_out)
     print(f"== records: wrote {DOCUMENT}, {len(failures)} failures", flush=True)
     for failure in failures:
         print(f"   {failure}", flush=True)
+    if left_out:
+        print(f"== records: a partial record, without {', '.join(left_out)}", flush=True)
     if failures:
         print("== records: FAILED, see the Failures section of the record", file=sys.stderr, flush=True)
         return 1
