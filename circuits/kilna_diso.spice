@@ -13,6 +13,21 @@ XRp gp vb_diso VSS sky130_fd_pr__res_high_po w=1.41 l=85.6
 * 20 kohm, 4 MHz corner with the coupling
 XRn gn vb_diso VSS sky130_fd_pr__res_high_po w=1.41 l=85.6
 
+* gate lift for the lowest setting
+* In the lowest setting a 1.7 uA copy into each gate feed raises the sources
+* by about 50 mV with the replica's own rise, which the sinks need for the sources' swing. Its reference
+* sits on vb_tail, so the lift stops with EN low, when vb_diso is clamped.
+* 5 uA, a quarter finger of the tail replica's density
+XMlift_ref lift_mirror vb_tail lift_foot VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* on in the lowest setting alone, full gate drive at the VSS end
+XMlift_on lift_foot lowest VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PMOS diode of the copies, long for matching
+XMlift_diode lift_mirror lift_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* a third of the diode, 1.7 uA into the gate feed
+XMlift_p gp lift_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* same as XMlift_p
+XMlift_n gn lift_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * input pair
 * 1.2 mA at 25 uA/um, gm near 11 mS
 XM1 d1 gp s1 VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
@@ -20,17 +35,40 @@ XM1 d1 gp s1 VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=24 ad=6.96 as=7.54 pd=54
 XM2 o2 gn s2 VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
 
 * split tail
-* Each half is 20 times the 60 uA reference diode in kilna_bias, so the pair
-* keeps 2.4 mA and the sources can be parted by the degeneration ladder.
-XMtailp s1 vb_tail VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=60 ad=17.4 as=17.98 pd=137.4 ps=142
+* Each sink is 20 times the 60 uA reference diode in kilna_bias, so the pair
+* keeps 2.4 mA and the sources can be parted by the degeneration ladder. Half
+* of each sink opens at its VSS end in the lowest setting, which lowers the
+* mirror's Vsg and the pair's Vdsat for the swing there.
+XMtailp s1 vb_tail VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+* the half that opens
+XMtailp_off s1 vb_tail tail_foot_p VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+* 10 ohm, 6 mV at 0.6 mA, about 2% of the half's current
+XMtailp_on tail_foot_p on_c VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=60 ad=17.4 as=17.98 pd=137.4 ps=142
 * same as XMtailp
-XMtailn s2 vb_tail VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=60 ad=17.4 as=17.98 pd=137.4 ps=142
+XMtailn s2 vb_tail VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+* same as XMtailp_off
+XMtailn_off s2 vb_tail tail_foot_n VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+* same as XMtailp_on
+XMtailn_on tail_foot_n on_c VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=60 ad=17.4 as=17.98 pd=137.4 ps=142
 
 * mirror load
 * 9 uA/um keeps the pair saturated at ss_cold, gm near 9 mS
-XM3 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
+XM3 d1 mg VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
 * same as XM3
-XM4 o2 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
+XM4 o2 mg VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
+
+* mirror gate shift for the lowest setting
+* In the lowest setting a 40 uA sink pulls the mirror gate 0.31 V under d1,
+* which lifts d1 and o2 by as much for the pair's swing. The MIM carries the
+* gate at RF, so the mirror's current gain is the same in every setting.
+* 7.7 kohm, 0.31 V at 40 uA
+XRshift d1 mg VSS sky130_fd_pr__res_high_po w=1.41 l=32.1
+* 2 pF, four times the mirror's gate capacitance
+XCshift mg d1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* 40 uA, two 2 um fingers against the 60 uA of the 6/0.5 tail replica
+XMshift mg vb_tail shift_foot VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* on in the lowest setting alone, full gate drive at the VSS end
+XMshift_on shift_foot lowest VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * gain resistor
 * 0.65 kohm sets 6 dB with the pair's gm and the drains' ro
@@ -99,6 +137,7 @@ XMon_c_p on_c lowest VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=
 Cbp o1p VSS 50f
 Cbn o1n VSS 50f
 Cbcomp comp VSS 5f
+Cbshift d1 VSS 40f
 
 * estimate of the port wiring
 Cwp o1p VSS 10f

@@ -26,6 +26,14 @@ EXCLUDED = {
     "xdiso.xmdeg_b": "gain switch, in triode when on",
     "xdiso.xmdeg_c": "gain switch, in triode when on",
     "xdiso.xmcomp": "gain switch, in triode when on",
+    "xdiso.xmshift_on": "gain switch, in triode when on",
+    "xdiso.xmlift_on": "gain switch, in triode when on",
+    "xdiso.xmlift_ref": "gate lift reference, off in three settings, its drain at the PMOS diode in the lowest",
+    "xdiso.xmshift": "mirror gate shift, off in three settings, its drain at the mirror gate in the lowest",
+    "xdiso.xmtailp_on": "gain switch, in triode when on",
+    "xdiso.xmtailn_on": "gain switch, in triode when on",
+    "xdiso.xmtailp_off": "off in the lowest setting, else at XMtailp's drain with 6 mV less Vds",
+    "xdiso.xmtailn_off": "off in the lowest setting, else at XMtailn's drain with 6 mV less Vds",
 
     # gain decoding, logic levels
     "xdiso.xmnand_n1": "gain decoding",
@@ -51,7 +59,7 @@ EXCLUDED = {
     "xbias.xmreplica_diso": "diode",
     "xbias.xmreplica_sfg": "diode",
     "xcore.xcmfb.xmld": "diode",
-    "xdiso.xm3": "diode",
+    "xdiso.xmlift_diode": "diode",
 }
 
 
