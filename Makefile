@@ -1,6 +1,8 @@
 # kilna build and checks
 
 BENCHES := sp noise cmrr power tran startup stb p1db
+# the stepped-tone p1db bench runs in make test and make corners only
+TABLE_BENCHES := $(filter-out p1db,$(BENCHES))
 CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -17,8 +19,8 @@ $(VENV)/.done: pyproject.toml
 
 venv: $(VENV)/.done
 
-# run every bench at typical and print the table (make -j runs the benches side by side)
-table: $(addprefix bench-,$(BENCHES))
+# run every bench but p1db at typical and print the table (make -j runs the benches side by side)
+table: $(addprefix bench-,$(TABLE_BENCHES))
 
 bench-%: venv layout
 	@signoff sim signoff/kilna.toml $* --corner tt
@@ -32,7 +34,10 @@ pytest: venv
 signoff: venv layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|signoff/corners.toml) continue;; esac; \
-	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	  echo "== signoff run $$config"; start=$$(date +%s); \
+	  signoff run $$config || status=1; \
+	  echo "== $$config took $$(( $$(date +%s) - start )) s"; \
+	  $(VENV)/bin/python crossings/run_times.py build/signoff/$$(basename $$config .toml) || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

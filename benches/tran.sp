@@ -22,16 +22,22 @@ CBN srcn inn 50p
 CBO out load 1n
 RL load 0 50
 
+* step limiter from the tone's start
+* ngspice 45 holds one tmax for the whole run, so the start-up runs on steps of up
+* to 2 ns and this idle source puts a breakpoint every 50 ps once the tone starts.
+VSTEP limit 0 pwl(0 0 50p 0) r=0 td=4.9u
+
 Xdut vdd 0 inp inn out en iref g1 g0 kilna
 .save v(load) v(en)
 
 .control
 set num_threads=1
-tran 50p 5.05u 4.94u 50p
+tran 2n 5.05u 4.94u 2n
 
 * fundamental over 100 cycles after 50 ns of settling
-* Integrate on the simulator's own points, which fall every 50 ps here. linearize
-* would resample them linearly and lose 0.07 to 0.12 dB of the 1 GHz tone.
+* Integrate on the simulator's own points, which fall on every 50 ps breakpoint and
+* about three times between. linearize would resample them linearly and lose 0.07
+* to 0.12 dB of the 1 GHz tone.
 let wt = 2*pi*1e9*time
 let vc = v(load)*cos(wt)
 let vs = v(load)*sin(wt)

@@ -102,10 +102,10 @@ You need the sign-off command `signoff` on your path (version 1.6c or later), ng
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the Python environment, draws the core and runs every bench once at typical through `signoff sim`, printing each figure (`make -j 8` runs the benches side by side). CI runs it on its clean clone before `make test`. |
+| `make` | Builds the Python environment, draws the core and runs every bench but p1db once at typical through `signoff sim`, printing each figure (`make -j 8` runs the benches side by side). CI runs it on its clean clone before `make test`. The stepped-tone compression bench p1db is the slowest, so it runs only in `make test` and `make corners`. |
 | `make layout` | Draws kilna_core into build/kilna_core.gds (the poly resistors through Magic's device procedure, the rest by klayout.db). |
-| `make test` | Runs the measurement tests, draws the core, then runs `signoff run` on every configuration in signoff/ and prints signoff/pending. This is the check that CI runs. |
-| `make corners` | Runs every bench at every corner, outside CI. |
+| `make test` | Runs the measurement tests, draws the core, then runs `signoff run` on every configuration in signoff/ and prints signoff/pending. After each configuration it prints the wall time and the longest simulation run (its bench, corner and seconds, read from the run folders by crossings/run_times.py). This is the check that CI runs. |
+| `make corners` | Runs every bench, p1db included, at every corner, outside CI. |
 | `make crossings` | Runs each block's shortest benches at the crossings of the supply, temperature, process and passives ranges, outside CI, and writes doc/crossings.md. |
 | `make nfmin` | Runs the input-device characterisation below. |
 | `make sweep` | Runs the cascade model from 0.1 to 3 GHz at every corner and crossing, outside CI, and writes doc/model_sweep.md. |
