@@ -51,7 +51,7 @@ RL load 0 50
 
 Xdut vdd 0 inp inn out en iref g1 g0 kilna
 .save v(load) v(envelope) v(xdut.xamp.o1p) v(xdut.xamp.o1n) v(xdut.xamp.o2)
-.save v(xdut.xamp.xdiso.gp) v(xdut.xamp.xdiso.gn) v(xdut.xamp.xdiso.s1) v(xdut.xamp.xdiso.s2) v(xdut.xamp.xdiso.d1)
+.save v(xdut.xamp.xdiso.gp) v(xdut.xamp.xdiso.gn) v(xdut.xamp.xdiso.s1) v(xdut.xamp.xdiso.s2) v(xdut.xamp.xdiso.d1) v(vdd)
 
 .control
 set num_threads=1
@@ -103,6 +103,11 @@ while level < levels
   meas tran pair_p_low min pair_p from=$&start to=$&stop
   meas tran sink_p_low min v(xdut.xamp.xdiso.s1) from=$&start to=$&stop
   meas tran sink_n_low min v(xdut.xamp.xdiso.s2) from=$&start to=$&stop
+  * and of the PMOS mirror: its output device under o2, its input under d1
+  let mirror_out = v(vdd) - v(xdut.xamp.o2)
+  let mirror_in = v(vdd) - v(xdut.xamp.xdiso.d1)
+  meas tran mirror_out_low min mirror_out from=$&start to=$&stop
+  meas tran mirror_in_low min mirror_in from=$&start to=$&stop
   let sink_low = sink_p_low
   if sink_n_low < sink_p_low
     let sink_low = sink_n_low
@@ -127,7 +132,7 @@ while level < levels
   let mv_load = amps[4]*1e3
   echo "level $&step_number: $&pin dBm in, gain $&gain dB"
   echo "  peak mV: o1 $&mv_o1, gates $&mv_gates, sources $&mv_sources, o2 $&mv_o2, load $&mv_load"
-  echo "  least V: o2 - s2 $&pair_n_low, d1 - s1 $&pair_p_low, s1 $&sink_p_low, s2 $&sink_n_low"
+  echo "  least V: o2 - s2 $&pair_n_low, d1 - s1 $&pair_p_low, s1 $&sink_p_low, s2 $&sink_n_low, VDD - o2 $&mirror_out_low, VDD - d1 $&mirror_in_low"
   if level = 0
     let gain_small = gain
     let stage_small = vector(4)

@@ -22,11 +22,11 @@ XMlift_ref lift_mirror vb_tail lift_foot VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
 * on in the lowest setting alone, full gate drive at the VSS end
 XMlift_on lift_foot lowest VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * PMOS diode of the copies, long for matching
-XMlift_diode lift_mirror lift_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMlift_diode lift_mirror lift_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * a third of the diode, 1.7 uA into the gate feed
-XMlift_p gp lift_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlift_p gp lift_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * same as XMlift_p
-XMlift_n gn lift_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlift_n gn lift_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair
 * 1.2 mA at 25 uA/um, gm near 11 mS
@@ -58,11 +58,13 @@ XM3 d1 mg VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=64 ad=18.56 as=19.14 p
 XM4 o2 mg VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
 
 * mirror gate shift for the lowest setting
-* In the lowest setting a 40 uA sink pulls the mirror gate 0.31 V under d1,
+* In the lowest setting a 40 uA sink pulls the mirror gate 0.29 V under d1,
 * which lifts d1 and o2 by as much for the pair's swing. The MIM carries the
 * gate at RF, so the mirror's current gain is the same in every setting.
-* 7.7 kohm, 0.31 V at 40 uA
-XRshift d1 mg VSS sky130_fd_pr__res_high_po w=1.41 l=32.1
+* The shift splits the room between the pair at ss_cold (d1 high) and XM4
+* at ff_hot (o2 low enough under VDD), each about 65 mV over Vdsat at -20 dBm.
+* 7.2 kohm, 0.29 V at 40 uA
+XRshift d1 mg VSS sky130_fd_pr__res_high_po w=1.41 l=30.0
 * 2 pF, four times the mirror's gate capacitance
 XCshift mg d1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * 40 uA, two 2 um fingers against the 60 uA of the 6/0.5 tail replica

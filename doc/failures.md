@@ -90,3 +90,25 @@ Splitting the tail and shorting the sources with a 120 um switch moved Ssd21 ove
 
 ## Compression in the lowest setting
 The lowest setting met the compression row at the first attempt: -10.9 dBm at tt on the settled stepped-tone bench, against -20 dBm. The gain rises 0.6 dB before it falls, and at -20 dBm the split sinks keep 173 mV of Vds, so vb_diso stays the same in every setting. The 10 dB setting compresses at -16.8 dBm, the 16 dB setting at -23.4 dBm, and the top setting at -29.8 dBm. The lowest and the top setting's figures and the Vds come from the p1db bench in the CI run of commit fe2cf2e, and the 10 and 16 dB settings' from the same bench in `make records` at commit 0494c42.
+
+## Lowest setting compressed at ss_cold
+The lowest setting compressed at -21.3 dBm at ss_cold, against -20 dBm, and at ff_cold its gain rose 1.7 dB up to -14 dBm before it fell, so the old bench printed no figure there. The first stage was linear (0.06 dB down at -20 dBm), and the second stage lost 1.07 dB. At the operating point the PMOS mirror took 1.03 V of Vsg, so d1 and o2 sat at 0.586 V over sources at 0.356 V, with 0.122 V of Vdsat on the pair and 0.153 V on the sinks. At -20 dBm o2 swings 0.107 V and each source 0.16 V, and the pair's least Vds was 0.055 V. The drain's level less o2's swing less twice the sources' swing, 0.16 V, has to cover both Vdsats with 50 mV on each, 0.375 V. No level shift of the sources alone can close that, because it only moves the triode from the pair into the sinks.
+
+Four attempts changed the lowest setting alone. Each row gives the input P1dB from the p1db bench and the least instantaneous Vds at -20 dBm against Vdsat + 50 mV from the operating point of the same circuit. All of them come from `signoff sim` at each corner on the schematic, with kilna_core on its c extraction. Attempts 1 to 3 ran on working copies that were not committed, and attempt 4 went in as commit a487ac9.
+
+| Attempt | Change in the lowest setting | Input P1dB, worst corner | Short of the criterion at -20 dBm |
+|---|---|---|---|
+| 1 | A 40 uA sink pulls the mirror gate 0.25 V under d1 through 6.25 kohm, with a 2 pF MIM across it | -12.6 dBm (ss_cold) | pair 0.144 V against 0.164 V at ss_cold; sinks 0.177 against 0.203 V at ss_cold, 0.182 against 0.227 V at tt, 0.150 against 0.199 V at ff_cold |
+| 2 | Shift 0.35 V, and a resistor from VDD to each gate feed lifts the sources by 0.06 to 0.19 V | -12.9 dBm (ss_cold) | sinks 0.230 against 0.263 V at ss_hot; M4 0.289 against 0.304 V at ff_hot |
+| 3 | Half of each sink opens at its VSS end, shift 0.33 V, weaker lift resistors | -15.4 dBm (ss_cold) | M4 0.242 against 0.244 V at ff_hot; 17 uA with EN low |
+| 4 (kept, refined in the two notes below) | As 3, with the lift from a 1.7 uA PMOS copy into each gate feed, its reference on vb_tail, and a 0.31 V shift | -14.6 dBm (ss_cold) | none: the tightest are the sinks at ss_hot, 56 mV over Vdsat, and M4 at ff_hot, 57 mV over |
+
+The shift is bounded from both sides. The mirror's output device needs VDD - d1 - o2's swing above its Vdsat, which is least at ff_hot (|Vth| 0.53 V), while the pair needs d1 high at ss_cold (|Vth| 0.86 V). The resistor tracks the same passives at both corners, so only 13 mV of the window was left with the full current. Halving the current in the lowest setting lowers the mirror's Vsg and the pair's Vdsat by about 0.09 V together, which opened the window. The lift resistors of attempts 2 and 3 returned through vb_diso, which kilna_bias clamps to VSS with EN low, so they drew 17 uA in power-down (power bench at tt, setting 00, against 10 uA). The PMOS copy of attempt 4 takes its reference from vb_tail, which is clamped too, so the current with EN low is 0.38 uA at ff_hot in setting 00.
+
+The repair costs the lowest setting some gain and range. Its Ssd21 at 1 GHz and tt fell from 5.5 to 5.2 dB, and the lowest step now runs from 6.9 dB at 0.4 GHz to 5.6 dB at 1.4 GHz (0.91 dB from 6 dB against the 1 dB of the steps_tt row, from the step bench at tt). The half current limits how much signal the pair can steer, so the compression point at tt moved from -10.9 to -13.2 dBm, still 5.4 dB or more inside the row at every corner. The mirror gate's MIM stays in every setting, but it carries the gate at RF, so the mirror's current gain is unchanged; the split sinks' switches sit at the VSS end, so the sources' capacitance did not grow.
+
+## Gate-lift copies in triode at the operating point
+The gate lift of commit a487ac9 fed each gate through a PMOS copy 1 um wide and 2 um long, a third of a 3/2 diode. At 2 uA such a narrow long device needs about 1.25 V of Vsg and 0.36 V of Vdsat, while the gate sits only 0.20 to 0.25 V under VDD at the low-supply corners. The headroom row of signoff/kilna_dc.toml, which had not been run after the change, failed in the lowest setting: -115 mV at ff_hot, -63 mV at ss_cold and -0.3 mV at ss_hot. The copies are now 4/0.5 and the diode 12/0.5, with the same 3:1 ratio and the same current. Vdsat fell to 0.08 to 0.11 V, and their least margin is 129 mV at ff_hot (``signoff run signoff/kilna_dc.toml``, every setting at least 72.5 mV, held by the tail replica at ss_hot as before). Each copy's drain adds about 2 fF to its gate, against about 100 fF of the pair's own gate. At -20 dBm the gate swings about 0.27 V a side, so at ss_cold a copy leaves saturation near the gate's top peaks. It only sets a DC lift of about 50 mV, so that costs part of the lift at the largest levels, which the p1db bench's figures include.
+
+## Mirror output device short of the criterion at ff_hot
+The README of commit a487ac9 gave XM4, the mirror's output device, 57 mV over Vdsat at ff_hot at -20 dBm. That figure was worked out from o2's swing by hand. Once the p1db bench printed the least instantaneous VDD - v(o2) as well, it read 0.239 V at ff_hot at -20 dBm against 0.194 V of Vdsat at the operating point, 45 mV, short of the 50 mV of the criterion (``signoff sim`` of the p1db bench with knee -14 at each corner, on the gate-lift copies above). The cause is the shift resistor: it is high_po, which is high at both ff_hot and ss_cold, and at ff_hot the sink's higher current made the shift 0.36 V against 0.31 V at ss_cold. The pair at ss_cold had 87 mV over its Vdsat. The resistor went from 7.7 to 7.2 kohm (l from 32.1 to 30.0 um), which moves about 20 mV from the pair at ss_cold to XM4 at ff_hot. At -20 dBm the least margins over Vdsat are now 58 mV for the sinks at ss_hot, 63 mV for XM4 at ff_hot and 71 mV for the pair at ss_cold. Input P1dB is -13.19 dBm at tt, -13.62 at ss_hot, -13.66 at ss_cold, -12.51 at ff_hot and -12.51 at ff_cold, all from the same bench. Vdsat is read at the operating point, not at each instant.
