@@ -121,7 +121,7 @@ The plan of kilna was reviewed by reading and hand calculation before any sizing
    * - R6-1
      - The lowest setting was budgeted on 100 mV a side at the second stage. At -20 dBm in, the first stage puts 0.55 V peak differential on the pair's gates, which needs at least 0.68 kohm of Rdeg + 2/gm to steer no more than two thirds of the tail. Degeneration in a shared tail would drop 0.3 V from a 0.35 V node.
      - serious
-     - The tail is split into two sinks and the degeneration sits between the sources, 1.9 kohm in the lowest setting and 0.63 kohm in the next. vb_diso stays the same in every setting, because the sinks keep 173 mV of Vds at -20 dBm.
+     - The tail is split into two sinks and the degeneration sits between the sources, 1.9 kohm in the lowest setting and 0.63 kohm in the next. vb_diso stays the same in every setting, because the sinks keep 173 mV of Vds at -20 dBm at tt. This budget held the sinks alone, and R7-1 found the pair in triode at ss_cold.
      - Project row p1db_lowest (p1db bench at gain 0, tt): -10.9 dBm, with the sinks' least Vds printed. The headroom row of signoff/kilna_dc.toml runs in every setting: 72.5 mV at ss_hot, the same in every setting (``signoff run signoff/kilna.toml`` and ``signoff/kilna_dc.toml`` in the CI run of commit fe2cf2e).
    * - R6-2
      - A switched share of R2 at o2 and d1 (0.59 to 0.91 V) spreads from 57 to 234 ohm over the corners, and sized for 20 to 30 ohm it puts 0.3 to 0.5 pF on o2.
@@ -198,3 +198,33 @@ The plan of kilna was reviewed by reading and hand calculation before any sizing
      - moderate
      - Open. The top assembly feeds the VSS strap from both ends, which halves its density. The estimate is not a kit rule, so no row holds it.
      - None yet; the drawing of the whole amplifier takes it up.
+   * - R7-1
+     - The lowest setting, the mode for strong signals, compressed at -21.3 dBm at ss_cold against -20 dBm (-10.9 dBm at tt), and at ff_cold its gain rose by more than 1 dB up to -14 dBm and never fell 1 dB inside the bench's levels, so the bench printed no figure there. At ss_cold the first stage was linear at -20 dBm and the second stage lost 1.07 dB: the PMOS mirror took 1.03 V of Vsg, so the pair's drains sat at 0.59 V over sources at 0.36 V, and with the degenerated sources swinging 0.16 V a side and o2 0.11 V the pair left saturation at the peaks (least v(o2) - v(s2) 0.055 V). The row judged tt alone.
+     - serious
+     - kilna_diso changed in the lowest setting alone (see R8-1). The p1db bench prints, at each level, the fundamental at o1, the pair's gates, its sources, o2 and the load, the gain of each stage against its small-signal value, and the least instantaneous v(o2) - v(s2), v(d1) - v(s1), v(s1), v(s2), VDD - v(o2) and VDD - v(d1); it goes on up to 0 dBm where the gain has not yet fallen 1 dB, then prints 0 dBm as a bound and says so, and a probed vector that is missing fails the deck. Project rows p1db_lowest_slow (ss_hot, ss_cold) and p1db_lowest_fast (ff_hot, ff_cold) hold -20 dBm beside p1db_lowest at tt.
+     - p1db bench at gain 0 with knee -14 through ``signoff sim`` at each corner at commit 7644044: -13.19 dBm at tt, -13.62 at ss_hot, -13.66 at ss_cold, -12.51 at ff_hot and -12.51 at ff_cold (doc/failures.md, "Lowest setting compressed at ss_cold" and the two notes after it, gives the attempts). The rows in ``make signoff`` at commit 7644044: p1db_lowest -13.19 dBm at tt, p1db_lowest_slow -13.66 dBm at ss_cold, p1db_lowest_fast -12.49 dBm at ff_cold, all met.
+   * - R7-2
+     - The common-mode ratio falls with the setting: 24.4, 19.9, 14.8 and 11.2 dB at ss_hot from the top setting down, with 0.2 dB of spread over mismatch, so the path is systematic. The common mode reaches o2 through the capacitance on the pair's sources and the mirror's phase at 1 GHz, which the degeneration does not touch. The locked row judges the top setting only.
+     - moderate
+     - The datasheet's settings table gives the ratio in every setting with its cause. The lowest setting's repair puts its sink switches at the VSS end, so the sources' capacitance did not grow; the drawing of kilna_diso (the next issue) keeps it as small as the switches allow.
+     - ``make records`` (records/run.py) at commit 7644044, the cmrr bench with at over the settings, 30 samples at tt and ss_hot: 23.3, 18.4, 13.4 and 6.2 dB at ss_hot (worst samples) from 11 down to 00, spread 1.2 dB or less, and 27.5 to 8.0 dB at tt (medians). Open: in 00 the repair of R7-1 took the ratio from 11.2 to 6.2 dB at ss_hot, about 3.9 dB of it by the half current's lower mirror pole (one nominal run each on scratch copies of the netlist, doc/failures.md). No row judges it.
+   * - R7-3
+     - The tran bench stepped at 50 ps through 4.9 us of start-up with no tone: 2,300 of the 4,000 core-seconds of the spec check, and 465 s at ff_hot alone. Three more extracted blocks would take CI past 45 minutes.
+     - moderate
+     - The start-up runs on the simulator's own steps up to 2 ns, and a breakpoint source forces the 50 ps grid from 4.94 us, before the tone's window opens at 4.95 us. At tt the new bench reads 0.013 dB from the old one on the same circuit. ``make`` keeps the tran bench in this form and leaves out only the p1db runs; ``make signoff`` prints each configuration's time and its longest run (crossings/run_times.py, tests/test_run_times.py).
+     - tran bench at tt, old and new deck on the same circuit: 0.013 dB apart, 546 to 571 s against 107 to 137 s; at ff_hot 134 s against 465 s (``signoff sim`` at commit fca995d). ``make signoff`` at commit 7644044 prints each configuration's time and longest run (see R8-5).
+   * - R7-4
+     - The locked main row's text said "3 us after EN", while the bench measures 4.45 us after EN.
+     - low
+     - The lock's text now says "at least 1 us after the slowest start-up"; the lock was copied at commit aecf7bc.
+     - the lock check of every ``signoff run``.
+   * - R8-1
+     - The repair options of the plan could not close the lowest setting. The pair's Vds is least when o2 is lowest and its source highest, and the sink's half a cycle later; so the drain's level less o2's swing less twice the sources' swing must cover both Vdsats with 50 mV on each: 0.59 - 0.11 - 0.32 = 0.16 V at ss_cold against about 0.375 V. Setting the sources lower only moves the triode into the sinks; a wider mirror lowers its pole and the common-mode ratio in every setting; a capacitive divider at the gates costs Sdd11.
+     - serious
+     - Three changes that act in the lowest setting alone, inside kilna_diso: half of each sink opens at its VSS end (the mirror's Vsg and the pair's Vdsat fall about 0.09 V together); a 40 uA sink pulls the mirror's gate 0.29 V under d1 through 7.2 kohm with a 2 pF MIM across it, so d1 and o2 rise; a 1.7 uA PMOS copy (4/0.5) into each gate feed lifts the sources about 50 mV for the sinks. Their references sit on vb_tail, which kilna_bias clamps with EN low. The criterion was shown at each corner from the operating point (Vdsat and the nodes printed after ``op``) and the p1db bench's least instantaneous Vds, before any drawing of kilna_diso.
+     - p1db at gain 0 at the five corners (R7-1). At -20 dBm the pair, its sinks and the mirror keep at least 50 mV over Vdsat at every corner, counting the bench's least instantaneous Vds against Vdsat at the operating point: the sinks at ss_hot 58 mV, the mirror's output device at ff_hot 63 mV, the pair at ss_cold 71 mV (``signoff sim`` of p1db and an ``op`` deck at each corner at commit 7644044). In ``make signoff`` at commit 7644044: s11_settings -9.38 dB (ff_hot, setting 10), k_settings 953 (ss_cold, setting 10), steps 4.68 dB (ss_hot), steps_tt 0.885 dB, power_off_settings 0.38 uA (ff_hot, setting 00), and the headroom row of signoff/kilna_dc.toml in every setting at least 72.5 mV (ss_hot, the tail replica), with the gate-lift copies at 129 mV at ff_hot in setting 00 after their resize (doc/failures.md). The highest setting's costs are in doc/failures.md: the common-mode ratio's worst sample 23.28 dB at ss_hot against 24.4 dB before, also with 150 samples.
+   * - R8-5
+     - The CI budget counted only the tran bench. A p1db run took 279 s at tt, the new rows at four more corners with levels up to 0 dBm would run about 23 minutes each on the whole extraction, and .ci/run's ``make -j 8`` of every bench at tt added about 13 minutes before the sign-off.
+     - serious
+     - Each p1db run steps seven levels around its corner group's own knee (the knee parameter, set with at: -14 dBm at the slow corners, -12 dBm at the fast ones) and extends only if the gain has not fallen 1 dB. ``make`` runs every bench but p1db at tt; p1db runs in ``make test`` and ``make corners``. The longest run stays under 15 minutes, so no merged-finger netlist was made.
+     - ``make signoff`` at commit 7644044, with ``make records`` sharing the 8 cores for most of it: signoff/kilna.toml 1029 s (280 runs, 6384 s of simulation), kilna_core 109 s, kilna_dc 3 s, kilna_rc 539 s; the longest run p1db at tt in setting 00, 448 s. At commit fca995d signoff/kilna.toml took 990 s, its longest run p1db at ff_hot, 478 s. ``make -j 8`` printed its table in 118 s at commit 7644044 with the environment and layout built. .ci/run prints the same lines and its own total.

@@ -105,10 +105,16 @@ Four attempts changed the lowest setting alone. Each row gives the input P1dB fr
 
 The shift is bounded from both sides. The mirror's output device needs VDD - d1 - o2's swing above its Vdsat, which is least at ff_hot (|Vth| 0.53 V), while the pair needs d1 high at ss_cold (|Vth| 0.86 V). The resistor tracks the same passives at both corners, so only 13 mV of the window was left with the full current. Halving the current in the lowest setting lowers the mirror's Vsg and the pair's Vdsat by about 0.09 V together, which opened the window. The lift resistors of attempts 2 and 3 returned through vb_diso, which kilna_bias clamps to VSS with EN low, so they drew 17 uA in power-down (power bench at tt, setting 00, against 10 uA). The PMOS copy of attempt 4 takes its reference from vb_tail, which is clamped too, so the current with EN low is 0.38 uA at ff_hot in setting 00.
 
-The repair costs the lowest setting some gain and range. Its Ssd21 at 1 GHz and tt fell from 5.5 to 5.2 dB, and the lowest step now runs from 6.9 dB at 0.4 GHz to 5.6 dB at 1.4 GHz (0.91 dB from 6 dB against the 1 dB of the steps_tt row, from the step bench at tt). The half current limits how much signal the pair can steer, so the compression point at tt moved from -10.9 to -13.2 dBm, still 5.4 dB or more inside the row at every corner. The mirror gate's MIM stays in every setting, but it carries the gate at RF, so the mirror's current gain is unchanged; the split sinks' switches sit at the VSS end, so the sources' capacitance did not grow.
+The repair costs the lowest setting some gain and range. Its Ssd21 at 1 GHz and tt fell from 5.5 to 5.2 dB, and the lowest step runs from 6.9 dB at 0.4 GHz to 5.5 dB at 1.4 GHz (0.885 dB from 6 dB against the 1 dB of the steps_tt row; the step bench at tt in `make signoff` at commit 7644044, 0.91 dB at commit a487ac9). The half current limits how much signal the pair can steer, so the compression point at tt moved from -10.9 to -13.2 dBm, still 6.3 dB or more inside the row at every corner at commit 7644044. The mirror gate's MIM stays in every setting; it carries the gate at RF, so the mirror's current gain is unchanged, but it lowers the mirror's pole (see the cost to the highest setting below). The split sinks' switches sit at the VSS end, so the sources' capacitance did not grow.
 
 ## Gate-lift copies in triode at the operating point
 The gate lift of commit a487ac9 fed each gate through a PMOS copy 1 um wide and 2 um long, a third of a 3/2 diode. At 2 uA such a narrow long device needs about 1.25 V of Vsg and 0.36 V of Vdsat, while the gate sits only 0.20 to 0.25 V under VDD at the low-supply corners. The headroom row of signoff/kilna_dc.toml, which had not been run after the change, failed in the lowest setting: -115 mV at ff_hot, -63 mV at ss_cold and -0.3 mV at ss_hot. The copies are now 4/0.5 and the diode 12/0.5, with the same 3:1 ratio and the same current. Vdsat fell to 0.08 to 0.11 V, and their least margin is 129 mV at ff_hot (``signoff run signoff/kilna_dc.toml``, every setting at least 72.5 mV, held by the tail replica at ss_hot as before). Each copy's drain adds about 2 fF to its gate, against about 100 fF of the pair's own gate. At -20 dBm the gate swings about 0.27 V a side, so at ss_cold a copy leaves saturation near the gate's top peaks. It only sets a DC lift of about 50 mV, so that costs part of the lift at the largest levels, which the p1db bench's figures include.
 
 ## Mirror output device short of the criterion at ff_hot
 The README of commit a487ac9 gave XM4, the mirror's output device, 57 mV over Vdsat at ff_hot at -20 dBm. That figure was worked out from o2's swing by hand. Once the p1db bench printed the least instantaneous VDD - v(o2) as well, it read 0.239 V at ff_hot at -20 dBm against 0.194 V of Vdsat at the operating point, 45 mV, short of the 50 mV of the criterion (``signoff sim`` of the p1db bench with knee -14 at each corner, on the gate-lift copies above). The cause is the shift resistor: it is high_po, which is high at both ff_hot and ss_cold, and at ff_hot the sink's higher current made the shift 0.36 V against 0.31 V at ss_cold. The pair at ss_cold had 87 mV over its Vdsat. The resistor went from 7.7 to 7.2 kohm (l from 32.1 to 30.0 um), which moves about 20 mV from the pair at ss_cold to XM4 at ff_hot. At -20 dBm the least margins over Vdsat are now 58 mV for the sinks at ss_hot, 63 mV for XM4 at ff_hot and 71 mV for the pair at ss_cold. Input P1dB is -13.19 dBm at tt, -13.62 at ss_hot, -13.66 at ss_cold, -12.51 at ff_hot and -12.51 at ff_cold, all from the same bench. Vdsat is read at the operating point, not at each instant.
+
+## What the lowest setting's repair costs the highest setting
+The shift network acts at RF in every setting: its 2 pF MIM and the mirror's gate capacitance of about 0.5 pF divide d1's swing on its way to the mirror's gates, so d1's impedance and the mirror's pole move in every setting, though the mirror's current gain does not. In ``make signoff`` at commit 7644044 the highest setting reads, against the CI run of commit fe2cf2e before the repair: the common-mode ratio's worst sample 23.28 dB at ss_hot against 24.4 dB (its tt median 27.5 against 28.6 dB), least Ssd21 over the band 18.71 dB at ss_hot against 18.93 dB, noise figure 4.34 dB at ss_hot against 4.29 dB (4.67 against 4.63 dB on the core's rc extraction), and steps_tt 0.885 dB against 0.61 dB, inside the 1 dB row. Rerun with 150 mismatch samples at ss_hot (``signoff sim`` of cmrr with --samples 150 at the same commit), the ratio's worst sample is 23.28 dB and its range 23.28 to 24.51 dB. One run at ss_hot without mismatch, on scratch copies of the netlist, split the cost: with the mirror's gates tied to d1 as before the repair, 25.00 dB; as built, 23.98 dB; with a 4 pF MIM (44.5 um square, its bottom plate's estimate doubled to 80 fF), 24.32 dB. The 4 pF MIM takes back a third of the loss for about 2,000 um2 more of MIM, so it was not taken, and the drawing of kilna_diso may weigh it again.
+
+## The lowest setting's common-mode ratio after the repair
+The repair was checked on compression, Sdd11, K, the steps, the headroom and the power-down current, and the common-mode ratio in setting 00 was not rerun until `make records` at commit 7644044. There, with 30 mismatch samples, 00 reads 8.0 dB at tt (median) and 6.2 dB at ss_hot (worst sample), against 12.3 dB at tt and 11.2 dB at ss_hot before the repair; the ratio of voltage gains at ss_hot is 0.3 dB, so in 00 a common-mode signal reaches OUT about as strongly as a differential one. One run each at ss_hot in setting 00 without mismatch, on scratch copies of the netlist, split the loss: as built 6.50 dB; with the sinks kept at full current in 00 10.37 dB; with the mirror's gates tied to d1 (no shift) 7.59 dB; with a 4 pF shift MIM 6.80 dB; kilna_diso as before the repair 11.36 dB. So about 3.9 dB comes from the half current, which lowers the mirror's transconductance and its pole, and about 1 dB from the shift network, as in the highest setting. No row judges the ratio below setting 11, and nothing was changed for it in this revision. It is open: a share of the current between a half and the whole, taken with the compression margins at every corner, or a mirror whose pole does not fall with the current, would be the next attempts, each with cmrr in every setting rerun.

@@ -2,21 +2,22 @@
 
 # Recorded runs
 
-Some figures of the datasheet come from runs of their own, outside CI: the third-order intercept and the compression point of every gain setting at tt, the largest pad and ESD capacitance a pin may add, and the wake-up time with 1 nF input DC blocks. Each runs on the whole amplifier through `signoff sim`, with kilna_core simulated from its Magic extraction and kilna_bias, kilna_diso and kilna_sf from their schematics.
+Some figures of the datasheet come from runs of their own, outside CI: the third-order intercept and the compression point of every gain setting at tt, the common-mode ratio of every gain setting over mismatch samples at tt and ss_hot, the largest pad and ESD capacitance a pin may add, and the wake-up time with 1 nF input DC blocks. Each runs on the whole amplifier through `signoff sim`, with kilna_core simulated from its Magic extraction and kilna_bias, kilna_diso and kilna_sf from their schematics.
 
 ## Running it
 
-You run it with `make records`, which calls records/run.py and rewrites this file whole. It is not part of `make test`. The two-tone bench is in records/kilna_records.toml, which includes signoff/kilna.toml (core extracted with capacitance, "c"). Every other run takes a bench of signoff/kilna.toml, or of signoff/kilna_rc.toml (core extracted with resistance, "rc"), with a deck parameter set through `--at`. records/kilna_records.toml is not in signoff/, so CI never runs the two-tone bench. The script needs build/kilna_core.gds from `make layout`.
+You run it with `make records`, which calls records/run.py and rewrites this file whole. It is not part of `make test`. The two-tone bench is in records/kilna_records.toml, which includes signoff/kilna.toml (core extracted with capacitance, "c"). Every other run takes a bench of signoff/kilna.toml, or of signoff/kilna_rc.toml (core extracted with resistance, "rc"), with a deck parameter set through `--at`. records/kilna_records.toml is not in signoff/, so CI never runs the two-tone bench. The script needs build/kilna_core.gds from `make layout`. While you work, `--only` runs some of the sections, and `--samples` and `--cmrr-corner` shorten the common-mode run.
 
-The figures below come from revision 0494c42, with no uncommitted changes. The commands ran one after another:
+The figures below come from revision 7644044, with no uncommitted changes. The commands ran one after another:
 
 | Command | Wall time |
 |---|---|
-| `signoff sim records/kilna_records.toml iip3 --corner tt -j 4 --out build/records-iip3-tt --at gain=0,1,2,3` | 307 s |
-| `signoff sim records/kilna_records.toml p1db --corner tt -j 4 --out build/records-p1db-tt --at gain=0,1,2,3` | 351 s |
-| `signoff sim records/kilna_records.toml sp noise --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 4 --out build/records-pad-c --at cpad=0,50e-15,100e-15,150e-15,200e-15,225e-15,250e-15,275e-15,300e-15,400e-15,600e-15 --at gain=3` | 111 s |
-| `signoff sim signoff/kilna_rc.toml sp noise --corner ff_hot,ss_hot -j 4 --out build/records-pad-rc --at cpad=0,50e-15,100e-15,150e-15,175e-15,200e-15,225e-15,250e-15,275e-15,300e-15 --at gain=3` | 1828 s |
-| `signoff sim records/kilna_records.toml startup --corner tt,ss_cold -j 4 --out build/records-wakeup --at cblock=1e-9` | 136 s |
+| `signoff sim records/kilna_records.toml iip3 --corner tt -j 8 --out build/records-iip3-tt --at gain=0,1,2,3` | 260 s |
+| `signoff sim records/kilna_records.toml p1db --corner tt -j 8 --out build/records-p1db-tt --at gain=0,1,2,3` | 601 s |
+| `signoff sim records/kilna_records.toml cmrr --corner tt,ss_hot --samples 30 -j 8 --out build/records-cmrr --at gain=0,1,2,3` | 218 s |
+| `signoff sim records/kilna_records.toml sp noise --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 8 --out build/records-pad-c --at cpad=0,50e-15,100e-15,150e-15,200e-15,225e-15,250e-15,275e-15,300e-15,400e-15,600e-15 --at gain=3` | 61 s |
+| `signoff sim signoff/kilna_rc.toml sp noise --corner ff_hot,ss_hot -j 8 --out build/records-pad-rc --at cpad=0,50e-15,100e-15,150e-15,175e-15,200e-15,225e-15,250e-15,275e-15,300e-15 --at gain=3` | 698 s |
+| `signoff sim records/kilna_records.toml startup --corner tt,ss_cold -j 8 --out build/records-wakeup --at cblock=1e-9` | 119 s |
 
 ## Third-order intercept
 
@@ -24,38 +25,38 @@ Two tones of equal power at 1.00 and 1.01 GHz drive the whole amplifier from a 1
 
 | Setting | Input a tone (dBm) | Fundamental (dBm) | IM3 at 0.99 GHz (dBm) | IM3 at 1.02 GHz (dBm) | Gain (dB) | IIP3 (dBm) |
 |---|---|---|---|---|---|---|
-| 0 | -27 | -21.34 | -62.78 | -63.17 | 5.66 | -6.28 |
-| 0 | -22 | -15.98 | -44.90 | -45.51 | 6.02 | -7.54 |
-| 0 | -17 | -11.59 | -34.45 | -37.41 | 5.41 | -5.57 |
-| 1 | -33 | -21.79 | -77.51 | -77.63 | 11.21 | -5.14 |
-| 1 | -28 | -16.89 | -62.41 | -62.66 | 11.11 | -5.24 |
-| 1 | -23 | -12.32 | -45.22 | -45.69 | 10.68 | -6.55 |
-| 2 | -39 | -21.77 | -74.22 | -74.22 | 17.23 | -12.78 |
-| 2 | -34 | -16.92 | -59.40 | -59.43 | 17.08 | -12.76 |
-| 2 | -29 | -12.43 | -44.00 | -44.04 | 16.57 | -13.22 |
-| 3 | -45 | -21.72 | -72.53 | -72.51 | 23.28 | -19.60 |
-| 3 | -40 | -16.89 | -57.83 | -57.84 | 23.11 | -19.53 |
-| 3 | -35 | -12.47 | -43.00 | -43.02 | 22.53 | -19.73 |
+| 0 | -27 | -22.39 | -76.42 | -78.03 | 4.60 | 0.01 |
+| 0 | -22 | -17.62 | -57.25 | -57.46 | 4.38 | -2.19 |
+| 0 | -17 | -13.72 | -35.52 | -35.89 | 3.28 | -6.10 |
+| 1 | -33 | -21.91 | -77.59 | -77.71 | 11.09 | -5.16 |
+| 1 | -28 | -17.02 | -62.54 | -62.78 | 10.98 | -5.24 |
+| 1 | -23 | -12.44 | -45.41 | -45.87 | 10.56 | -6.52 |
+| 2 | -39 | -21.89 | -74.40 | -74.41 | 17.11 | -12.74 |
+| 2 | -34 | -17.04 | -59.61 | -59.64 | 16.96 | -12.71 |
+| 2 | -29 | -12.54 | -44.23 | -44.27 | 16.46 | -13.16 |
+| 3 | -45 | -21.87 | -72.73 | -72.72 | 23.13 | -19.58 |
+| 3 | -40 | -17.04 | -58.06 | -58.06 | 22.96 | -19.49 |
+| 3 | -35 | -12.61 | -43.25 | -43.26 | 22.39 | -19.68 |
 
 | Setting | Input span (dBm) | Slope of the fundamental | Slope of the stronger IM3 |
 |---|---|---|---|
-| 0 | -27 to -22 | 1.072 | 3.578 |
-| 0 | -22 to -17 | 0.879 | 2.090 |
-| 1 | -33 to -28 | 0.979 | 3.019 |
-| 1 | -28 to -23 | 0.914 | 3.438 |
-| 2 | -39 to -34 | 0.971 | 2.965 |
-| 2 | -34 to -29 | 0.897 | 3.081 |
-| 3 | -45 to -40 | 0.966 | 2.935 |
-| 3 | -40 to -35 | 0.885 | 2.966 |
+| 0 | -27 to -22 | 0.956 | 3.834 |
+| 0 | -22 to -17 | 0.779 | 4.346 |
+| 1 | -33 to -28 | 0.979 | 3.010 |
+| 1 | -28 to -23 | 0.915 | 3.426 |
+| 2 | -39 to -34 | 0.972 | 2.959 |
+| 2 | -34 to -29 | 0.899 | 3.077 |
+| 3 | -45 to -40 | 0.966 | 2.932 |
+| 3 | -40 to -35 | 0.886 | 2.962 |
 
 The recorded intercepts at tt are these. A product slope near 3 shows a third-order term, and a fundamental slope under 1 shows how far the two tones already compress the gain.
 
 | Setting | IIP3 a tone (dBm) | Spread of the three intercepts (dB) |
 |---|---|---|
-| 0 | -7.5 | 1.97 |
-| 1 | -5.2 | 1.41 |
-| 2 | -12.8 | 0.46 |
-| 3 | -19.5 | 0.20 |
+| 0 | -2.2 | 6.11 |
+| 1 | -5.2 | 1.35 |
+| 2 | -12.7 | 0.45 |
+| 3 | -19.5 | 0.19 |
 
 ## Compression point
 
@@ -63,10 +64,25 @@ benches/p1db.sp steps a 1 GHz tone through the levels around each setting's knee
 
 | Setting | Small-signal gain (dB) | Input 1 dB compression (dBm) | Sinks' least Vds up to the level past compression (mV) |
 |---|---|---|---|
-| 0 | 5.55 | -10.90 | 35 |
-| 1 | 11.24 | -16.84 | 128 |
-| 2 | 17.26 | -23.39 | 269 |
-| 3 | 23.33 | -29.76 | 344 |
+| 0 | 4.67 | -13.19 | 151 |
+| 1 | 11.11 | -16.77 | 131 |
+| 2 | 17.14 | -23.32 | 273 |
+| 3 | 23.18 | -29.69 | 346 |
+
+## Common-mode ratio in every setting
+
+The cmrr bench prints two ratios at 1 GHz. ratio_db is Ssd21 over Ssc21, the figure of the cmrr row. voltage_ratio_db is vout/(vinp - vinn) over vout/((vinp + vinn)/2), which sits 6.02 dB below it by the 100 and 25 ohm references alone and is judged by no row. The bench runs here in every gain setting with 30 fixed-seed mismatch samples at tt, ss_hot. Each sample's ratio_db is read from the row's values in values.csv and its voltage_ratio_db from the same run's post.log, and the least and greatest of each must agree with the spread that `signoff sim` printed. The worst sample is the lowest. Because `--corner` takes the place of each row's corners, the same command also runs the row at 85 C and 1.62 V (cmrr_hot_low_supply) at these corners, and those runs are left out of the table.
+
+| Setting | Corner | Samples | ratio_db, worst (dB) | ratio_db, median (dB) | voltage_ratio_db, worst (dB) | voltage_ratio_db, median (dB) |
+|---|---|---|---|---|---|---|
+| 0 | tt | 30 | 7.70 (sample 10) | 8.00 | 1.55 (sample 10) | 1.86 |
+| 0 | ss_hot | 30 | 6.21 (sample 17) | 6.48 | 0.04 (sample 17) | 0.31 |
+| 1 | tt | 30 | 15.17 (sample 10) | 15.55 | 9.00 (sample 10) | 9.39 |
+| 1 | ss_hot | 30 | 13.37 (sample 29) | 13.89 | 7.17 (sample 29) | 7.69 |
+| 2 | tt | 30 | 21.07 (sample 10) | 21.56 | 14.86 (sample 10) | 15.36 |
+| 2 | ss_hot | 30 | 18.42 (sample 29) | 19.08 | 12.18 (sample 29) | 12.84 |
+| 3 | tt | 30 | 26.81 (sample 10) | 27.49 | 20.53 (sample 10) | 21.21 |
+| 3 | ss_hot | 30 | 23.28 (sample 10) | 24.00 | 16.97 (sample 10) | 17.70 |
 
 ## Pad and ESD capacitance
 
@@ -83,86 +99,86 @@ The recorded limit is therefore **250 fF** a pin, the smaller of the two.
 
 | Pad (fF) | Corner | Sdd11 most (dB) | Noise figure most (dB) | Ssd21 least (dB) | Holds |
 |---|---|---|---|---|---|
-| 0 | tt | -12.60 | 3.17 | 22.05 | yes |
-| 0 | ss_hot | -13.54 | 4.29 | 18.93 | yes |
-| 0 | ss_cold | -11.88 | 2.78 | 22.25 | yes |
-| 0 | ff_hot | -9.29 | 3.54 | 21.30 | yes |
-| 0 | ff_cold | -13.29 | 2.93 | 21.94 | yes |
-| 50 | tt | -12.24 | 3.17 | 22.03 | yes |
-| 50 | ss_hot | -13.20 | 4.32 | 18.91 | yes |
-| 50 | ss_cold | -11.58 | 2.79 | 22.23 | yes |
-| 50 | ff_hot | -9.07 | 3.57 | 21.27 | yes |
-| 50 | ff_cold | -12.88 | 2.94 | 21.92 | yes |
-| 100 | tt | -11.90 | 3.18 | 22.01 | yes |
-| 100 | ss_hot | -12.86 | 4.35 | 18.90 | yes |
-| 100 | ss_cold | -11.28 | 2.79 | 22.21 | yes |
-| 100 | ff_hot | -8.85 | 3.60 | 21.24 | yes |
-| 100 | ff_cold | -12.49 | 2.94 | 21.90 | yes |
-| 150 | tt | -11.56 | 3.18 | 21.98 | yes |
-| 150 | ss_hot | -12.52 | 4.38 | 18.88 | yes |
-| 150 | ss_cold | -10.99 | 2.80 | 22.18 | yes |
-| 150 | ff_hot | -8.63 | 3.63 | 21.20 | yes |
-| 150 | ff_cold | -12.12 | 2.95 | 21.88 | yes |
-| 200 | tt | -11.24 | 3.19 | 21.96 | yes |
-| 200 | ss_hot | -12.19 | 4.41 | 18.85 | yes |
-| 200 | ss_cold | -10.70 | 2.80 | 22.16 | yes |
-| 200 | ff_hot | -8.42 | 3.66 | 21.17 | yes |
-| 200 | ff_cold | -11.77 | 2.95 | 21.85 | yes |
-| 225 | tt | -11.09 | 3.19 | 21.95 | yes |
-| 225 | ss_hot | -12.03 | 4.42 | 18.84 | yes |
-| 225 | ss_cold | -10.56 | 2.81 | 22.15 | yes |
-| 225 | ff_hot | -8.32 | 3.67 | 21.15 | yes |
-| 225 | ff_cold | -11.60 | 2.95 | 21.84 | yes |
-| 250 | tt | -10.93 | 3.19 | 21.93 | yes |
-| 250 | ss_hot | -11.87 | 4.44 | 18.83 | yes |
-| 250 | ss_cold | -10.42 | 2.83 | 22.13 | yes |
-| 250 | ff_hot | -8.22 | 3.69 | 21.13 | yes |
-| 250 | ff_cold | -11.43 | 2.96 | 21.83 | yes |
-| 275 | tt | -10.78 | 3.20 | 21.92 | yes |
-| 275 | ss_hot | -11.71 | 4.46 | 18.82 | yes |
-| 275 | ss_cold | -10.29 | 2.84 | 22.12 | yes |
-| 275 | ff_hot | -8.12 | 3.71 | 21.11 | yes |
-| 275 | ff_cold | -11.27 | 2.96 | 21.81 | yes |
-| 300 | tt | -10.63 | 3.21 | 21.90 | yes |
-| 300 | ss_hot | -11.55 | 4.47 | 18.80 | yes |
-| 300 | ss_cold | -10.15 | 2.85 | 22.10 | yes |
-| 300 | ff_hot | -8.02 | 3.72 | 21.09 | yes |
-| 300 | ff_cold | -11.11 | 2.96 | 21.80 | yes |
-| 400 | tt | -10.07 | 3.27 | 21.84 | yes |
-| 400 | ss_hot | -10.94 | 4.54 | 18.75 | yes |
-| 400 | ss_cold | -9.63 | 2.91 | 22.04 | yes |
-| 400 | ff_hot | -7.63 | 3.79 | 21.01 | **no**, s11 |
-| 400 | ff_cold | -10.51 | 2.97 | 21.74 | yes |
-| 600 | tt | -9.05 | 3.39 | 21.70 | yes |
-| 600 | ss_hot | -9.83 | 4.69 | 18.61 | yes |
-| 600 | ss_cold | -8.68 | 3.03 | 21.89 | yes |
-| 600 | ff_hot | -6.92 | 3.94 | 20.83 | **no**, s11 |
-| 600 | ff_cold | -9.44 | 2.99 | 21.61 | yes |
+| 0 | tt | -12.59 | 3.19 | 21.87 | yes |
+| 0 | ss_hot | -13.52 | 4.34 | 18.71 | yes |
+| 0 | ss_cold | -11.87 | 2.80 | 22.12 | yes |
+| 0 | ff_hot | -9.29 | 3.57 | 21.11 | yes |
+| 0 | ff_cold | -13.30 | 2.97 | 21.76 | yes |
+| 50 | tt | -12.24 | 3.20 | 21.85 | yes |
+| 50 | ss_hot | -13.18 | 4.36 | 18.70 | yes |
+| 50 | ss_cold | -11.57 | 2.81 | 22.10 | yes |
+| 50 | ff_hot | -9.07 | 3.60 | 21.08 | yes |
+| 50 | ff_cold | -12.89 | 2.97 | 21.74 | yes |
+| 100 | tt | -11.89 | 3.20 | 21.83 | yes |
+| 100 | ss_hot | -12.84 | 4.39 | 18.68 | yes |
+| 100 | ss_cold | -11.27 | 2.81 | 22.08 | yes |
+| 100 | ff_hot | -8.85 | 3.63 | 21.05 | yes |
+| 100 | ff_cold | -12.50 | 2.98 | 21.72 | yes |
+| 150 | tt | -11.56 | 3.21 | 21.80 | yes |
+| 150 | ss_hot | -12.50 | 4.42 | 18.66 | yes |
+| 150 | ss_cold | -10.98 | 2.82 | 22.05 | yes |
+| 150 | ff_hot | -8.63 | 3.66 | 21.01 | yes |
+| 150 | ff_cold | -12.13 | 2.98 | 21.70 | yes |
+| 200 | tt | -11.24 | 3.21 | 21.78 | yes |
+| 200 | ss_hot | -12.17 | 4.45 | 18.64 | yes |
+| 200 | ss_cold | -10.69 | 2.82 | 22.03 | yes |
+| 200 | ff_hot | -8.42 | 3.69 | 20.98 | yes |
+| 200 | ff_cold | -11.77 | 2.99 | 21.67 | yes |
+| 225 | tt | -11.08 | 3.22 | 21.77 | yes |
+| 225 | ss_hot | -12.01 | 4.47 | 18.62 | yes |
+| 225 | ss_cold | -10.55 | 2.83 | 22.01 | yes |
+| 225 | ff_hot | -8.32 | 3.71 | 20.96 | yes |
+| 225 | ff_cold | -11.60 | 2.99 | 21.66 | yes |
+| 250 | tt | -10.93 | 3.22 | 21.75 | yes |
+| 250 | ss_hot | -11.85 | 4.48 | 18.61 | yes |
+| 250 | ss_cold | -10.41 | 2.85 | 22.00 | yes |
+| 250 | ff_hot | -8.22 | 3.72 | 20.94 | yes |
+| 250 | ff_cold | -11.44 | 2.99 | 21.65 | yes |
+| 275 | tt | -10.78 | 3.22 | 21.74 | yes |
+| 275 | ss_hot | -11.69 | 4.50 | 18.60 | yes |
+| 275 | ss_cold | -10.28 | 2.86 | 21.98 | yes |
+| 275 | ff_hot | -8.11 | 3.74 | 20.92 | yes |
+| 275 | ff_cold | -11.27 | 3.00 | 21.63 | yes |
+| 300 | tt | -10.63 | 3.23 | 21.72 | yes |
+| 300 | ss_hot | -11.54 | 4.52 | 18.59 | yes |
+| 300 | ss_cold | -10.14 | 2.87 | 21.97 | yes |
+| 300 | ff_hot | -8.02 | 3.76 | 20.90 | yes |
+| 300 | ff_cold | -11.12 | 3.00 | 21.62 | yes |
+| 400 | tt | -10.06 | 3.29 | 21.66 | yes |
+| 400 | ss_hot | -10.93 | 4.59 | 18.53 | yes |
+| 400 | ss_cold | -9.62 | 2.93 | 21.91 | yes |
+| 400 | ff_hot | -7.63 | 3.83 | 20.82 | **no**, s11 |
+| 400 | ff_cold | -10.51 | 3.01 | 21.56 | yes |
+| 600 | tt | -9.05 | 3.42 | 21.52 | yes |
+| 600 | ss_hot | -9.82 | 4.73 | 18.39 | yes |
+| 600 | ss_cold | -8.67 | 3.05 | 21.76 | yes |
+| 600 | ff_hot | -6.91 | 3.97 | 20.64 | **no**, s11 |
+| 600 | ff_cold | -9.45 | 3.03 | 21.43 | yes |
 
 ### Core extracted with resistance (rc)
 
 | Pad (fF) | Corner | Sdd11 most (dB) | Noise figure most (dB) | Ssd21 least (dB) | Holds |
 |---|---|---|---|---|---|
-| 0 | ff_hot | -9.10 | 3.90 | 20.99 | yes |
-| 0 | ss_hot | -12.41 | 4.63 | 18.66 | yes |
-| 50 | ff_hot | -8.89 | 3.93 | 20.96 | yes |
-| 50 | ss_hot | -12.14 | 4.66 | 18.65 | yes |
-| 100 | ff_hot | -8.68 | 3.96 | 20.93 | yes |
-| 100 | ss_hot | -11.87 | 4.68 | 18.63 | yes |
-| 150 | ff_hot | -8.48 | 3.99 | 20.90 | yes |
-| 150 | ss_hot | -11.60 | 4.71 | 18.61 | yes |
-| 175 | ff_hot | -8.38 | 4.01 | 20.88 | yes |
-| 175 | ss_hot | -11.46 | 4.73 | 18.60 | yes |
-| 200 | ff_hot | -8.28 | 4.03 | 20.87 | yes |
-| 200 | ss_hot | -11.32 | 4.75 | 18.59 | yes |
-| 225 | ff_hot | -8.18 | 4.04 | 20.85 | yes |
-| 225 | ss_hot | -11.19 | 4.76 | 18.57 | yes |
-| 250 | ff_hot | -8.08 | 4.06 | 20.83 | yes |
-| 250 | ss_hot | -11.05 | 4.78 | 18.56 | yes |
-| 275 | ff_hot | -7.99 | 4.08 | 20.81 | **no**, s11_rc |
-| 275 | ss_hot | -10.92 | 4.80 | 18.55 | yes |
-| 300 | ff_hot | -7.89 | 4.09 | 20.79 | **no**, s11_rc |
-| 300 | ss_hot | -10.78 | 4.81 | 18.54 | yes |
+| 0 | ff_hot | -9.09 | 3.94 | 20.80 | yes |
+| 0 | ss_hot | -12.39 | 4.67 | 18.45 | yes |
+| 50 | ff_hot | -8.88 | 3.97 | 20.77 | yes |
+| 50 | ss_hot | -12.12 | 4.70 | 18.43 | yes |
+| 100 | ff_hot | -8.68 | 4.00 | 20.74 | yes |
+| 100 | ss_hot | -11.85 | 4.73 | 18.41 | yes |
+| 150 | ff_hot | -8.47 | 4.03 | 20.71 | yes |
+| 150 | ss_hot | -11.57 | 4.76 | 18.39 | yes |
+| 175 | ff_hot | -8.37 | 4.04 | 20.69 | yes |
+| 175 | ss_hot | -11.44 | 4.78 | 18.38 | yes |
+| 200 | ff_hot | -8.27 | 4.06 | 20.68 | yes |
+| 200 | ss_hot | -11.30 | 4.79 | 18.37 | yes |
+| 225 | ff_hot | -8.18 | 4.08 | 20.66 | yes |
+| 225 | ss_hot | -11.17 | 4.81 | 18.36 | yes |
+| 250 | ff_hot | -8.08 | 4.09 | 20.64 | yes |
+| 250 | ss_hot | -11.03 | 4.82 | 18.34 | yes |
+| 275 | ff_hot | -7.98 | 4.11 | 20.62 | **no**, s11_rc |
+| 275 | ss_hot | -10.90 | 4.84 | 18.33 | yes |
+| 300 | ff_hot | -7.89 | 4.13 | 20.60 | **no**, s11_rc |
+| 300 | ss_hot | -10.76 | 4.86 | 18.32 | yes |
 
 ## Wake-up with 1 nF input DC blocks
 
