@@ -21,7 +21,8 @@ XRn gn vb_diso VSS sky130_fd_pr__res_high_po w=1.41 l=85.6
 XMlift_ref lift_mirror vb_tail lift_foot VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * on in the lowest setting alone, full gate drive at the VSS end
 XMlift_on lift_foot lowest VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* PMOS diode of the copies, long for matching
+* PMOS diode of the copies, wide and short for a low Vdsat: the copies' drains,
+* the pair's gates, sit only 0.20 to 0.25 V under VDD at the low-supply corners
 XMlift_diode lift_mirror lift_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * a third of the diode, 1.7 uA into the gate feed
 XMlift_p gp lift_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
