@@ -263,3 +263,8 @@ The plan of kilna was reviewed by reading and hand calculation before any sizing
      - moderate
      - None yet: the row is met, by 0.003 dB. The contributions are not taken on the rc extraction (R9-4), so the shares of the three blocks' wiring are not split; shorting each block's resistors in turn on scratch copies, as for kilna_diso's gain (doc/failures.md), is the next step, and the s1 and s2 lines of kilna_diso's core row the first candidate.
      - ``signoff run signoff/kilna_rc.toml`` in ``make signoff`` at commit d864d74: nf_rc 4.997 dB at ss_hot, 3.67 dB at tt.
+   * - R9-8
+     - The datasheet's setting-00 intercept came from the core-only netlist; with four blocks drawn it reads lower.
+     - minor
+     - Figure withdrawn for this revision.
+     - Reported in issue 23; the two-tone bench was not run again here.

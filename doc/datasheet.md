@@ -82,9 +82,9 @@ G1 and G0 select four gains about 6 dB apart. The setting changes the second sta
 | 11 | 22.4 dB | 3.20 dB | -12.5 dB | -29.2 dBm | -19.5 dBm at -40 dBm (core only) | 24.2 / 20.6 dB |
 | 10 | 16.4 dB | 4.81 dB | -12.7 dB | -22.7 dBm | -12.7 dBm at -34 dBm (core only) | 18.2 / 15.8 dB |
 | 01 | 10.4 dB | 8.09 dB | -12.8 dB | -16.7 dBm | -5.2 dBm at -28 dBm (core only) | 13.1 / 11.4 dB |
-| 00 | 4.6 dB | 11.8 dB | -12.9 dB | -16.4 dBm (-17.4 dBm at ss_cold) | -2.2 dBm at -22 dBm, an estimate (core only) | 8.6 / 6.6 dB |
+| 00 | 4.6 dB | 11.8 dB | -12.9 dB | -16.4 dBm (-17.4 dBm at ss_cold) | not given for this revision (see below) | 8.6 / 6.6 dB |
 
-The figures are at tt on the transistors with all four blocks extracted (c, each row's parallel fingers merged), unless the column names another corner. Ssd21 comes from the step bench, the noise figure and Sdd11 from the noise and sp benches, and the compression points of 11 and 00 from the p1db bench, all in `make signoff` at commit d864d74. The compression points of 10 and 01 come from the p1db bench at tt with each setting's own knee, and the common-mode ratios from the cmrr bench with 30 mismatch samples at tt and at ss_hot in every setting, through `signoff sim` at commit 9717227, whose blocks are the same. The intercepts were not run again since the three blocks were drawn: they come from `make records` at commit 7644044 (doc/records.md, benches/iip3.sp through records/kilna_records.toml), with only the core extracted and the other blocks on their schematics. The intercept's gain in setting 11 at -45 dBm a tone, 23.13 dB, is within 0.1 dB of the small-signal 23.23 dB. The two-tone levels start 6 dB higher for each setting below the top, so the products stay well above the simulator's floor. In settings 11, 10 and 01 the third-order products rise 2.9 to 3.0 dB for each dB between the first two levels. In setting 00 they rise 3.8 dB for each dB between -27 and -22 dBm a tone and 4.3 dB between -22 and -17 dBm, so higher-order terms count there and the intercept is an estimate: it reads 0.0 dBm at -27 dBm, -2.2 dBm at -22 dBm and -6.1 dBm at -17 dBm a tone, and the table gives the middle level. Use the compression point to plan strong signals in 00.
+The figures are at tt on the transistors with all four blocks extracted (c, each row's parallel fingers merged), unless the column names another corner. Ssd21 comes from the step bench, the noise figure and Sdd11 from the noise and sp benches, and the compression points of 11 and 00 from the p1db bench, all in `make signoff` at commit d864d74. The compression points of 10 and 01 come from the p1db bench at tt with each setting's own knee, and the common-mode ratios from the cmrr bench with 30 mismatch samples at tt and at ss_hot in every setting, through `signoff sim` at commit 9717227, whose blocks are the same. The intercepts were not run again since the three blocks were drawn: they come from `make records` at commit 7644044 (doc/records.md, benches/iip3.sp through records/kilna_records.toml), with only the core extracted and the other blocks on their schematics. The intercept's gain in setting 11 at -45 dBm a tone, 23.13 dB, is within 0.1 dB of the small-signal 23.23 dB. The two-tone levels start 6 dB higher for each setting below the top, so the products stay well above the simulator's floor. In settings 11, 10 and 01 the third-order products rise 2.9 to 3.0 dB for each dB between the first two levels. In setting 00 the two-tone run with only the core drawn gave -2.2 dBm at -22 dBm a tone. With the four blocks drawn the intercept there is several dB lower, so no figure is given for this revision. Use the compression point to plan strong signals in 00.
 
 In setting 00, at -20 dBm in at ss_cold, the pair's gates swing about 0.27 V a side, its degenerated sources about 0.19 V, and o2 about 0.12 V. The pair's Vds is least when o2 is lowest and its source highest, and its sink's Vds half a cycle later, so both have to fit under the drain's level at once. In 00 half of each sink is off, which lowers the pair's Vdsat and the mirror's Vsg together; a 40 uA sink pulls the PMOS mirror's gate 0.29 V under its drain through 7.2 kohm, bypassed by 2 pF, so that d1 and o2 sit higher; and a 1.7 uA copy into each gate's feed lifts the sources about 50 mV for the sinks. At -20 dBm the pair, its sinks and the mirror kept at least 58 mV of Vds over Vdsat at every corner with only the core drawn (the p1db bench's least instantaneous Vds against Vdsat at the operating point, `signoff sim` at each corner at commit 7644044); these margins have not been read again on the four blocks' extraction. The input P1dB is -16.4 dBm at tt and -17.4 dBm at ss_cold, the worst corner (`make signoff` at commit d864d74).
 
