@@ -8,7 +8,7 @@ BLOCKS := kilna_core kilna_diso kilna_sf kilna_bias
 VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all table test pytest signoff corners crossings records sweep touchstone settings nfmin layout layout-plots plots datasheet venv clean
+.PHONY: all table test pytest signoff corners crossings records sweep touchstone settings nfmin layout extract layout-plots plots datasheet venv clean
 
 all: table
 
@@ -23,16 +23,16 @@ venv: $(VENV)/.done
 # run every bench but p1db at typical and print the table (make -j runs the benches side by side)
 table: $(addprefix bench-,$(TABLE_BENCHES))
 
-bench-%: venv layout
+bench-%: venv extract
 	@signoff sim signoff/kilna.toml $* --corner tt
 
 # measurement tests, then sign-off of every configuration
 test: pytest signoff
 
-pytest: venv layout
+pytest: venv extract
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: venv layout
+signoff: venv extract
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|signoff/corners.toml) continue;; esac; \
 	  echo "== signoff run $$config"; start=$$(date +%s); \
@@ -43,7 +43,7 @@ signoff: venv layout
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # every bench at every corner, outside CI
-corners: venv
+corners: venv extract
 	@for corner in $(CORNERS); do for bench in $(BENCHES); do \
 	  signoff sim signoff/kilna.toml $$bench --corner $$corner || exit 1; done; done
 
@@ -52,39 +52,44 @@ crossings: venv
 	$(VENV)/bin/python crossings/run.py
 
 # every setting's intercept and compression, pad capacitance and 1 nF wake-up for the datasheet, outside CI
-records: venv layout
+records: venv extract
 	$(VENV)/bin/python records/run.py
 
 # the cascade model from 0.1 to 3 GHz at every corner and crossing, outside CI
-sweep: venv layout
+sweep: venv extract
 	$(VENV)/bin/python crossings/model_sweep.py
 
 # every gain setting's Ssd21, noise figure and IIP3 at tt, the cascade against the transistors, outside CI
 # (SETTINGS_FLAGS="--transistors-iip3" adds the whole amplifier's two-tone bench, several minutes a setting)
-settings: venv layout
+settings: venv extract
 	$(VENV)/bin/python crossings/settings.py $(SETTINGS_FLAGS)
 
 # the model's mixed-mode two-port with noise data, build/kilna_CORNER.s2p, read back with scikit-rf
-touchstone: venv layout
+touchstone: venv extract
 	$(VENV)/bin/python crossings/model_sweep.py --touchstone
 
-# every block's GDS, each drawn by a klayout.db script with the kit's Magic resistors, then its
-# capacitance extraction with the parallel fingers merged, build/merged/BLOCK.spice, which
-# signoff/kilna.toml simulates (order-only on the venv, so that a fault's build in signoff's copy
-# of the project reuses it)
+# every block's GDS, each drawn by a klayout.db script with the kit's Magic resistors, then the top
+# assembly kilna_split, the product kilna and its LEF abstract (order-only on the venv, so that a
+# fault's build in signoff's copy of the project reuses it)
 layout: | $(VENV)/.done
-	@for cell in $(BLOCKS); do $(VENV)/bin/python layout/$$cell.py || exit 1; done
-	@signoff extract layout/extract.toml $(BLOCKS)
-	@for cell in $(BLOCKS); do \
+	@for cell in $(BLOCKS) kilna_split kilna; do $(VENV)/bin/python layout/$$cell.py || exit 1; done
+	@for cell in $(BLOCKS) kilna_split kilna; do $(VENV)/bin/python layout/lef.py $$cell || exit 1; done
+
+# the capacitance extraction of every block and of the whole kilna_split, build/extracted/CELL.spice,
+# and the same with the parallel fingers merged, build/merged/CELL.spice: signoff/kilna.toml simulates
+# kilna_split's, the model bench each block's
+extract: layout
+	@signoff extract layout/extract.toml $(BLOCKS) kilna_split
+	@for cell in $(BLOCKS) kilna_split; do \
 	  $(VENV)/bin/python layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
 # input device characterisation
-nfmin: venv
+nfmin: venv extract
 	signoff sim signoff/kilna.toml nfmin --corner tt
 
-# each block's picture, doc/BLOCK.png
+# each block's picture and the whole layout's, doc/CELL.png
 layout-plots: layout
-	@for cell in $(BLOCKS); do $(VENV)/bin/python layout/plot.py $$cell || exit 1; done
+	@for cell in $(BLOCKS) kilna; do $(VENV)/bin/python layout/plot.py $$cell || exit 1; done
 
 # datasheet plots from the last signoff run of signoff/kilna.toml
 # (PLOTS_FLAGS="--bench startup=build/NAME/spec/startup" takes a bench from another run)

@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from kilna import blocks, cascade, model, noise, pick, post, sweep, touchstone  # noqa: E402
+from kilna import blocks, cascade, model, noise, pick, post, sweep, touchstone, wires  # noqa: E402
 
 # bench parts, as in the sp and noise benches
 SOURCE_BLOCK = 50e-12  # F, each input pin
@@ -24,7 +24,7 @@ TONE_DBM = -40.0
 REFERENCE_DECK = """kilna model reference, the whole amplifier
 .include {header}
 .include {netlist}
-{top}
+{product}
 
 {supply}
 * differential source EMF, noiseless 50 ohm halves
@@ -58,7 +58,7 @@ wrdata reference_gain.txt gain zin
 FIRST_TONES_DECK = """kilna model, the first stage's two tones in the whole amplifier
 .include {header}
 .include {netlist}
-{top}
+{product}
 
 {supply}
 {sources}
@@ -77,8 +77,7 @@ Xdut vdd 0 inp inn out en iref g1 g0 kilna
 
 STAGE_TONES_DECK = """kilna model, {block} two tones at its input in its load
 .include {header}
-.include {netlist}
-{top}
+{cells}
 {part}
 
 {supply}
@@ -91,6 +90,21 @@ Xdut {pins} model_part
 
 {control}
 """
+
+
+def whole_amplifier(netlist, top):
+    """The netlist from signoff must hold the extracted kilna_split on the schematic's pins, and no kilna,
+    since the reference decks take kilna from circuits/kilna.spice."""
+    found = wires.subckts(netlist)
+    if "kilna_split" not in found:
+        raise model.ModelError(f"{netlist} holds no kilna_split (it holds {', '.join(found) or 'none'}): the model "
+                               f"bench's cell must be the drawn top")
+    if "kilna" in found:
+        raise model.ModelError(f"{netlist} defines kilna, which the reference decks take from circuits/kilna.spice")
+    pins = found["kilna_split"].ports
+    if [pin.lower() for pin in pins] != [pin.lower() for pin in top.split_pins]:
+        raise model.ModelError(f"{netlist}: kilna_split's pins {' '.join(pins)} are not the schematic's "
+                               f"{' '.join(top.split_pins)}")
 
 
 def environment(name):
@@ -127,12 +141,16 @@ def simulate(folder, name, text):
 def stages(parts, top, frequency):
     """The three stages between the bench's source and load nodes: the first with the input blocks in mixed
     mode at both pairs, the second in mixed mode at its input, the follower with the output block. Each
-    wire load goes with the first block that reaches its net."""
-    wires = [[] for _ in parts]
-    for net, farad in top.wires():
-        owner = next(index for index, part in enumerate(parts) if net in part.nodes)
-        wires[owner].append(model.shunt(frequency, net, model.capacitance(frequency, farad)))
-    core, diso, follower = ([part, *load] for part, load in zip(parts, wires))
+    wire load goes with the first block that holds its nets, a shunt to ground or a capacitor between two."""
+    loads = [[] for _ in parts]
+    for nets, farad in top.wires():
+        owner = next((index for index, part in enumerate(parts) if set(nets) <= set(part.nodes)), None)
+        if owner is None:
+            raise model.ModelError(f"no stage holds the wire load on {' to '.join(nets)}")
+        admittance = model.capacitance(frequency, farad)
+        loads[owner].append(model.shunt(frequency, nets[0], admittance) if len(nets) == 1
+                            else model.series(frequency, *nets, admittance))
+    core, diso, follower = ([part, *load] for part, load in zip(parts, loads))
 
     # first stage with its input blocks
     first = core + [model.series(frequency, "srcp", "INP", model.capacitance(frequency, SOURCE_BLOCK)),
@@ -166,7 +184,7 @@ def dbm(watts):
 
 def transistors(folder, header, netlist, top, grid, frequency, gain):
     """Noise figure, Ssd21 and Sdd11 of the whole amplifier on transistors."""
-    simulate(folder, "reference", REFERENCE_DECK.format(header=header, netlist=netlist, top=top.text,
+    simulate(folder, "reference", REFERENCE_DECK.format(header=header, netlist=netlist, product=top.product,
                                                          supply="\n".join(blocks.supply(gain)),
                                                          source=SOURCE_BLOCK, load=LOAD_BLOCK,
                                                          sweep=blocks.sweep_text(grid)))
@@ -183,7 +201,7 @@ def transistors(folder, header, netlist, top, grid, frequency, gain):
             "sdd11": (vectors["zin"] - reference) / (vectors["zin"] + reference)}
 
 
-def two_tone(folder, header, netlist, top, gain, reduced, frequency):
+def two_tone(folder, header, netlist, cells, top, gain, reduced, frequency):
     """IIP3 of each stage in its load at 1 GHz, each stage's tones at the level it sees in the chain, then
     the intercept cascade and the sum of the stages' products as phasors. Returns printed figures in dBm
     of available power a tone."""
@@ -205,7 +223,7 @@ def two_tone(folder, header, netlist, top, gain, reduced, frequency):
     # run the first stage in the whole amplifier, read at o1
     sources = blocks.tone_sources("SP", "sp", "0", emf / 2) + blocks.tone_sources("SN", "sn", "0", -emf / 2)
     simulate(folder, "first_tones", FIRST_TONES_DECK.format(
-        header=header, netlist=netlist, top=top.text, supply=supply, sources="\n".join(sources),
+        header=header, netlist=netlist, product=top.product, supply=supply, sources="\n".join(sources),
         source=SOURCE_BLOCK, load=LOAD_BLOCK,
         control="\n".join(blocks.tone_control("first_tones.txt", "v(xdut.xamp.o1p) - v(xdut.xamp.o1n)"))))
     found = [blocks.read_tones(folder / "first_tones.txt")]
@@ -219,7 +237,8 @@ def two_tone(folder, header, netlist, top, gain, reduced, frequency):
         sources = [line for source, node, amplitude in drive
                    for line in blocks.tone_sources(source, node, "0", amplitude)]
         simulate(folder, f"{name}_tones", STAGE_TONES_DECK.format(
-            block=" and ".join(kept), header=header, netlist=netlist, top=top.text, part=part, supply=supply,
+            block=" and ".join(kept), header=header, cells="\n".join(f".include {path}" for path in cells),
+            part=part, supply=supply,
             sources="\n".join(sources), load=LOAD_BLOCK, pins=" ".join(blocks.net(pin) for pin in outer),
             saved=probe, control="\n".join(blocks.tone_control(f"{name}_tones.txt", probe))))
         found.append(blocks.read_tones(folder / f"{name}_tones.txt"))
@@ -259,12 +278,17 @@ def main():
     folder = Path(environment("SIGNOFF_DIR"))
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     gain = setting("gain", 3)
-    top = blocks.Top(ROOT / "circuits" / "kilna.spice")
+
+    # wire loads between the blocks, from the drawn top's extraction less the blocks' own
+    loads = wires.project(ROOT)
+    top = blocks.Top(ROOT / "circuits" / "kilna.spice", loads)
+    cells = [wires.merged(ROOT, name) for name in top.cells()]
+    whole_amplifier(netlist, top)
 
     # characterise each block at its ports
     parts = []
     for block in blocks.BLOCKS:
-        simulate(folder, block, blocks.block_deck(top, block, header, netlist, grid, gain))
+        simulate(folder, block, blocks.block_deck(top, block, header, cells, grid, gain))
         parts.append(blocks.measured(folder, block, grid))
     frequency = parts[0].frequency
 
@@ -332,7 +356,11 @@ def main():
         "nodal_s11_max_db": most(db(exact["sdd11"])),
     }
     if setting("two_tone", 0):
-        results.update(two_tone(folder, header, netlist, top, gain, reduced, frequency))
+        results.update(two_tone(folder, header, netlist, cells, top, gain, reduced, frequency))
+    results.update({f"wire_{net.lower()}_ff": farad * 1e15 for net, farad in loads.shunt.items()})
+    results.update({f"coupling_{first.lower()}_{second.lower()}_ff": farad * 1e15
+                    for (first, second), farad in loads.coupling.items()
+                    if farad and {top.outer(first), top.outer(second)} & set(top.signal())})
     bad = [name for name, value in results.items() if not np.isfinite(value)]
     if bad:
         raise model.ModelError(f"{', '.join(bad)} not a finite number")

@@ -51,7 +51,7 @@ RL load 0 50
 
 Xdut vdd 0 inp inn out en iref g1 g0 kilna
 .save v(load) v(envelope) v(xdut.xamp.o1p) v(xdut.xamp.o1n) v(xdut.xamp.o2)
-.save v(xdut.xamp.xdiso.gp) v(xdut.xamp.xdiso.gn) v(xdut.xamp.xdiso.s1) v(xdut.xamp.xdiso.s2) v(xdut.xamp.xdiso.d1) v(vdd)
+.save v(xdut.xamp.xdiso_gp) v(xdut.xamp.xdiso_gn) v(xdut.xamp.xdiso_s1) v(xdut.xamp.xdiso_s2) v(xdut.xamp.xdiso_d1) v(vdd)
 
 .control
 set num_threads=1
@@ -77,11 +77,11 @@ while level < levels
 
   * fundamental of each stage over the level's last 20 ns
   * Integrate on the simulator's own points, as the tran bench does. The
-  * probes name the second stage's nets, so a missing one stops the deck.
+  * probes take the flat extraction's names of the second stage's nets.
   let wt = 2*pi*1e9*time
   let o1 = v(xdut.xamp.o1p) - v(xdut.xamp.o1n)
-  let gates = v(xdut.xamp.xdiso.gp) - v(xdut.xamp.xdiso.gn)
-  let sources = v(xdut.xamp.xdiso.s1) - v(xdut.xamp.xdiso.s2)
+  let gates = v(xdut.xamp.xdiso_gp) - v(xdut.xamp.xdiso_gn)
+  let sources = v(xdut.xamp.xdiso_s1) - v(xdut.xamp.xdiso_s2)
   let o2 = v(xdut.xamp.o2)
   let out = v(load)
   let amps = vector(5)
@@ -97,15 +97,15 @@ while level < levels
   meas tran half avg v(envelope) from=$&start to=$&stop
 
   * least instantaneous margins of the pair and its sinks
-  let pair_n = v(xdut.xamp.o2) - v(xdut.xamp.xdiso.s2)
-  let pair_p = v(xdut.xamp.xdiso.d1) - v(xdut.xamp.xdiso.s1)
+  let pair_n = v(xdut.xamp.o2) - v(xdut.xamp.xdiso_s2)
+  let pair_p = v(xdut.xamp.xdiso_d1) - v(xdut.xamp.xdiso_s1)
   meas tran pair_n_low min pair_n from=$&start to=$&stop
   meas tran pair_p_low min pair_p from=$&start to=$&stop
-  meas tran sink_p_low min v(xdut.xamp.xdiso.s1) from=$&start to=$&stop
-  meas tran sink_n_low min v(xdut.xamp.xdiso.s2) from=$&start to=$&stop
+  meas tran sink_p_low min v(xdut.xamp.xdiso_s1) from=$&start to=$&stop
+  meas tran sink_n_low min v(xdut.xamp.xdiso_s2) from=$&start to=$&stop
   * and of the PMOS mirror: its output device under o2, its input under d1
   let mirror_out = v(vdd) - v(xdut.xamp.o2)
-  let mirror_in = v(vdd) - v(xdut.xamp.xdiso.d1)
+  let mirror_in = v(vdd) - v(xdut.xamp.xdiso_d1)
   meas tran mirror_out_low min mirror_out from=$&start to=$&stop
   meas tran mirror_in_low min mirror_in from=$&start to=$&stop
   let sink_low = sink_p_low
@@ -187,7 +187,9 @@ if $found = 0
   let ip1db = pin_last
   echo "the gain fell less than 1 dB up to $&pin_last dBm: ip1db_dbm is a lower bound"
 end
-echo "ip1db_dbm = $&ip1db"
+* A missing probe leaves the margins undefined, and then no figure is printed.
+let ip1db_probed = ip1db + 0*sink_least + 0*pair_least
+echo "ip1db_dbm = $&ip1db_probed"
 echo "gain_small_db = $&gain_small"
 let sink_vds_mv = sink_least*1e3
 let pair_vds_mv = pair_least*1e3

@@ -11,15 +11,6 @@ Xcore VDDCORE VSS INP INN INP_FB INN_FB o1p o1n vb_in vcm_ref vb_cmfb en_i vcmfb
 Xdiso VDD VSS o1p o1n o2 vb_diso vb_tail G1 G0 kilna_diso
 Xsf VDD VSS o2 OUT vb_sfg vb_sink kilna_sf
 
-* routing between blocks, estimate
-Cwo1p o1p VSS 30f
-Cwo1n o1n VSS 30f
-Cwo2 o2 VSS 15f
-Cwout OUT VSS 30f
-Cwin vb_in VSS 20f
-Cwcm vcm_ref VSS 10f
-Cwcf vb_cmfb VSS 10f
-Cwen en_i VSS 10f
 .ends
 
 * the product: loops closed, one supply

@@ -28,8 +28,9 @@ XMhold mirror_gate en_i VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 
 * pulls the 6 pF gate net to VDD in tens of ns
 
 * PMOS sources, 2.5 uA a finger
-XMsource_in vb_in mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=168 l=1 nf=42 ad=24.36 as=25.52 pd=180.18 ps=188.76
-* 42 fingers, 105 uA
+XMsource_in vb_in mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=184 l=1 nf=46 ad=26.68 as=27.95 pd=197.34 ps=206.74
+* 46 fingers, 115 uA: 4.6 mA a side in the input pair, up from 42 fingers
+* for 0.1 dB of noise figure at ss_hot on the whole extraction
 XMsource_cmfb vb_cmfb mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 * 10 fingers, 25 uA
 XMsource_tail vb_tail mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=1 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54

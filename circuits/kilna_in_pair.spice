@@ -2,9 +2,9 @@
 .subckt kilna_in_pair VDD VSS INP INN o1p o1n vb_in vcmfb
 
 * positive half
-* 4.2 mA at 18 uA/um, least amplifier NF inside the flat NFmin window
+* 4.6 mA at 19 uA/um, least amplifier NF inside the flat NFmin window
 XMnp o1p INP VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=120 ad=34.8 as=35.38 pd=274.8 ps=279.38
-* reuses the 4.2 mA for about 20 mS, l=0.18 for output resistance
+* reuses the 4.6 mA for about 20 mS, l=0.18 for output resistance
 XMpp o1p gpp VDD VDD sky130_fd_pr__pfet_01v8 w=320 l=0.18 nf=160 ad=46.4 as=46.98 pd=366.4 ps=370.98
 * 5 pF, over five times the PMOS gate with Miller
 * drawn as four 24.9 um units because a MIM unit is at most 30 um a side

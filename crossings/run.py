@@ -233,8 +233,10 @@ def layout_note():
     with open(ROOT / SOURCE_CONFIG, "rb") as handle:
         source = tomllib.load(handle)
     cells = source.get("cell", [])
-    if "layout" in source.get("library", {}) or any(cell.get("name") == "kilna_core" and "layout" in cell
-                                                     for cell in cells):
+    if any(cell.get("name") == "kilna_split" and "layout" in cell for cell in cells):
+        return ("kilna_split has its layout key in signoff/kilna.toml, so the figures of the whole amplifier come "
+                "from the extraction of the drawn top, the four blocks and the wiring between them.")
+    if any(cell.get("name") == "kilna_core" and "layout" in cell for cell in cells):
         return ("kilna_core has its layout key in signoff/kilna.toml, so the figures of the whole amplifier come "
                 "from the extracted kilna_core with every other block from its schematic.")
     return ("Every figure comes from the schematic, with estimated wire loads and MIM bottom plates, because "

@@ -56,11 +56,13 @@ def label(name, text, x, y):
 
 
 # cut size and least space
-CUTS = {"licon1": (0.17, 0.17), "mcon": (0.17, 0.19), "via": (0.15, 0.17), "via2": (0.2, 0.2), "via3": (0.2, 0.2)}
+CUTS = {"licon1": (0.17, 0.17), "mcon": (0.17, 0.19), "via": (0.15, 0.17), "via2": (0.2, 0.2), "via3": (0.2, 0.2),
+        "via4": (0.8, 0.8)}
 
 # each metal's cut to the next one up, and the margin kept round that cut
-STACK = ["li1", "met1", "met2", "met3", "met4"]
-UP = {"li1": ("mcon", 0.06), "met1": ("via", 0.085), "met2": ("via2", 0.085), "met3": ("via3", 0.09)}
+# (met5 is 1.6 um at least, so a via4's margin is wider than its enclosure)
+STACK = ["li1", "met1", "met2", "met3", "met4", "met5"]
+UP = {"li1": ("mcon", 0.06), "met1": ("via", 0.085), "met2": ("via2", 0.085), "met3": ("via3", 0.09), "met4": ("via4", 0.4)}
 
 
 def cuts(name, x0, y0, x1, y1, pitch=None):

@@ -24,10 +24,10 @@ SOURCE_BAND = 3.0
 
 # PMOS sources, 4 um fingers at l = 1, split over two rows mirrored about the block's axis
 SOURCE_W, SOURCE_L = 4.0, 1.0
-ROW_A = [("vb_in", 22), ("vb_cmfb", 4), ("vb_tail", 12), ("master_drain", 10), ("vb_diso", 10), ("vb_sink", 10),
+ROW_A = [("vb_in", 24), ("vb_cmfb", 4), ("vb_tail", 12), ("master_drain", 10), ("vb_diso", 10), ("vb_sink", 10),
          ("vb_sfg", 10)]
 ROW_B = [("vb_sfg", 10), ("vb_sink", 10), ("vb_diso", 10), ("master_drain", 10), ("vb_tail", 12), ("vb_cmfb", 6),
-         ("vb_in", 20)]
+         ("vb_in", 22)]
 
 # NMOS from left to right: (finger width, length, fingers, gate, strip nets), each replica beside its clamp
 NMOS = [

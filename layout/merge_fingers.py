@@ -43,6 +43,11 @@ def logical_lines(text):
     return lines
 
 
+# Magic writes large areas and perimeters with a SPICE suffix (ps=1.54658k)
+SUFFIX = {"": 1.0, "meg": 1e6, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[gkmunpf])?$", re.IGNORECASE)
+
+
 def is_transistor(words):
     return len(words) >= 6 and words[0][:1].upper() == "X" and "fet" in words[5] and "=" not in words[5]
 
@@ -55,10 +60,10 @@ def parse_transistor(words):
         if "=" not in word:
             raise MergeError(f"{name}: cannot read '{word}'")
         key, value = word.split("=", 1)
-        try:
-            params[key.lower()] = float(value)
-        except ValueError as err:
-            raise MergeError(f"{name}: {key} is not a number ({value})") from err
+        found = VALUE.match(value)
+        if not found:
+            raise MergeError(f"{name}: {key} is not a number ({value})")
+        params[key.lower()] = float(found[1]) * SUFFIX[(found[2] or "").lower()]
     for key in ("w", "l"):
         if key not in params:
             raise MergeError(f"{name} has no {key}")

@@ -14,6 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.collections import PolyCollection  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+BLOCKS = ("kilna_core", "kilna_diso", "kilna_sf", "kilna_bias")
 
 # layer, colour, opacity, name in the legend
 SHOWN = [
@@ -26,6 +27,7 @@ SHOWN = [
     ((70, 20), "#2da5a5", 0.3, "met3"),
     ((89, 44), "#e6a03c", 0.45, "MIM"),
     ((71, 20), "#787878", 0.25, "met4"),
+    ((72, 20), "#d2a03c", 0.3, "met5"),
 ]
 
 
@@ -61,6 +63,16 @@ def main():
     axes.set_ylabel("y (um)")
     axes.set_title(f"{name} as drawn, {box.width():.0f} x {box.height():.0f} um\n"
                    f"build/{name}.gds from layout/{name}.py, plotted by layout/plot.py", fontsize=10)
+
+    # name each placed block at its centre
+    blocks = db.RecursiveInstanceIterator(layout, cell)
+    while not blocks.at_end():
+        block = layout.cell(blocks.inst_cell().cell_index())
+        if block.name in BLOCKS:
+            placed = block.bbox().transformed(blocks.trans() * blocks.inst_trans()).to_dtype(layout.dbu)
+            axes.text(placed.center().x, placed.center().y, block.name, ha="center", va="center", fontsize=9,
+                      weight="bold")
+        blocks.next()
     axes.legend(loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=8, frameon=False)
     figure.tight_layout()
     figure.savefig(target, dpi=110)

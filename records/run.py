@@ -16,7 +16,7 @@ from run import git, load  # noqa: E402
 DOCUMENT = "doc/records.md"
 CONFIG = "records/kilna_records.toml"
 CONFIG_RC = "signoff/kilna_rc.toml"
-GDS = "build/kilna_core.gds"
+NETLIST = "build/merged/kilna_split.spice"
 JOBS = 4
 
 # gain settings of the two-tone and compression runs, G1 G0 as a number
@@ -294,9 +294,9 @@ def pad_section(run, run_rc):
              f"their limits, as `signoff sim` printed them, are {row_limits(run)} on the c extraction and "
              f"{row_limits(run_rc)} on the rc extraction. The largest capacitance is the largest step up to which "
              "every step holds.", "",
-             "The locked rows are judged with the core's capacitance-only extraction (\"c\"), which runs at every "
-             "corner here. signoff/kilna_rc.toml holds the same rows on the core's resistance extraction (\"rc\"), "
-             "so the steps run on it too, at the corners where each row is worst."]
+             "The locked rows are judged with the whole amplifier's capacitance-only extraction (\"c\"), which runs "
+             "at every corner here. signoff/kilna_rc.toml holds the same rows on its resistance extraction "
+             "(\"rc\"), so the steps run on it too, at the corners where each row is worst."]
     table, found = pad_table(run, PAD_STEPS, PAD_CORNERS)
     table_rc, found_rc = pad_table(run_rc, PAD_STEPS_RC, PAD_CORNERS_RC)
 
@@ -318,8 +318,8 @@ def pad_section(run, run_rc):
             lines += [f"The recorded limit is at least **{limit} fF** a pin, because no larger step was run.", ""]
     else:
         lines += ["**No limit is recorded**, because a step was not measured or none holds.", ""]
-    lines += ["### Core extracted with capacitance only (c)", ""] + table + [""]
-    lines += ["### Core extracted with resistance (rc)", ""] + table_rc + [""]
+    lines += ["### Extracted with capacitance only (c)", ""] + table + [""]
+    lines += ["### Extracted with resistance (rc)", ""] + table_rc + [""]
     return lines
 
 
@@ -360,15 +360,15 @@ def write(runs, revision, state, sections, failures, left_out):
         "the compression point of every gain setting at tt, the common-mode ratio of every gain setting over "
         f"mismatch samples at {' and '.join(CMRR_CORNERS)}, the largest pad and ESD capacitance a pin may add, and "
         "the wake-up time with 1 nF input DC blocks. Each runs on the whole amplifier through `signoff sim`, "
-        "with kilna_core simulated from its Magic extraction and kilna_bias, kilna_diso and kilna_sf from their "
-        "schematics.", "",
+        "simulated from the Magic extraction of the drawn kilna_split (the four blocks and the wiring between "
+        "them).", "",
         "## Running it", "",
         f"You run it with `make records`, which calls records/run.py and rewrites this file whole. It is not part "
-        f"of `make test`. The two-tone bench is in {CONFIG}, which includes signoff/kilna.toml (core extracted "
-        "with capacitance, \"c\"). Every other run takes a bench of signoff/kilna.toml, or of "
-        f"{CONFIG_RC} (core extracted with resistance, \"rc\"), with a deck parameter set through `--at`. "
-        f"{CONFIG} is not in signoff/, so CI never runs the two-tone bench. The script needs {GDS} from "
-        "`make layout`. While you work, `--only` runs some of the sections, and `--samples` and `--cmrr-corner` "
+        f"of `make test`. The two-tone bench is in {CONFIG}, which includes signoff/kilna.toml (extracted "
+        "with capacitance, \"c\", parallel fingers merged). Every other run takes a bench of signoff/kilna.toml, or "
+        f"of {CONFIG_RC} (extracted with resistance, \"rc\"), with a deck parameter set through `--at`. "
+        f"{CONFIG} is not in signoff/, so CI never runs the two-tone bench. The script needs {NETLIST} from "
+        "`make extract`, which make records runs first. While you work, `--only` runs some of the sections, and `--samples` and `--cmrr-corner` "
         "shorten the common-mode run.", "",
     ]
     if left_out:
@@ -408,8 +408,8 @@ def main():
         parser.error(f"--only takes {', '.join(SECTIONS)}, and --samples and --jobs at least 1")
     cmrr_corners = arguments.cmrr_corner.split(",")
 
-    if not (ROOT / GDS).exists():
-        print(f"== records: {GDS} is missing; run make layout first", file=sys.stderr, flush=True)
+    if not (ROOT / NETLIST).exists():
+        print(f"== records: {NETLIST} is missing; run make extract first", file=sys.stderr, flush=True)
         return 1
 
     # note the revision and any uncommitted change before the runs

@@ -50,6 +50,19 @@ def test_other_gates_widths_and_lines_stay_apart():
     assert text.index("Xm1_B") < text.index("X5 A B")
 
 
+def test_a_suffixed_perimeter_is_read_as_its_value():
+    text, _ = merge_fingers.merge("X0 Y A VSS VSS sky130_fd_pr__nfet_01v8 ad=0.33 pd=2.33 as=217.17 ps=1.54658k w=2 l=0.5\n"
+                                  "X1 Y A VSS VSS sky130_fd_pr__nfet_01v8 ad=0.33 pd=2.33 as=0.33 ps=2.33 w=2 l=0.5\n")
+    params = dict(word.split("=") for word in devices(text)[0][6:])
+    assert float(params["ps"]) * 2 == pytest.approx(1546.58 + 2.33)
+    assert float(params["pd"]) * 2 == pytest.approx(4.66)
+
+
+def test_a_garbled_value_is_refused():
+    with pytest.raises(merge_fingers.MergeError, match="ps is not a number"):
+        merge_fingers.merge("X0 Y A VSS VSS sky130_fd_pr__nfet_01v8 ps=1.5kk w=2 l=0.15\n")
+
+
 def test_a_device_of_several_fingers_is_refused():
     with pytest.raises(merge_fingers.MergeError, match="already several fingers"):
         merge_fingers.merge("X0 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2\n")

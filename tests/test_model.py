@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kilna import blocks, model
+from kilna import blocks, model, wires
 
 ROOT = Path(__file__).resolve().parents[1]
 K, T0 = 1.380649e-23, 290.0
@@ -234,22 +234,67 @@ def test_a_garbled_block_result_fails(passive, tmp_path):
 
 # the product's top level
 
-def test_the_top_level_gives_the_wire_loads_between_blocks():
-    top = blocks.Top(ROOT / "circuits" / "kilna.spice")
-    wires = dict(top.wires())
-    assert set(wires) <= set(top.signal()) and "o1p" in wires and "o1n" in wires
-    assert all(0 < farad < 1e-12 for farad in wires.values())
-    part, outer = top.part("kilna_diso")
-    assert "kilna_diso" in part and "kilna_core" not in part and "kilna_sf" not in part
+def schematic_top(tmp_path, change=lambda line: line):
+    """circuits/kilna.spice without its estimated wire loads, if it still holds them, each line changed."""
+    text = (ROOT / "circuits" / "kilna.spice").read_text()
+    lines = [change(line) for line in text.split("\n") if not line.startswith("Cw")]
+    (tmp_path / "kilna.spice").write_text("\n".join(line for line in lines if line is not None))
+    return tmp_path / "kilna.spice"
+
+
+def loads(**farads):
+    """Wire loads by net, and by pair as 'first__second'."""
+    shunt = {net: farad for net, farad in farads.items() if "__" not in net}
+    coupling = {tuple(key.split("__")): farad for key, farad in farads.items() if "__" in key}
+    return wires.Capacitance(shunt, coupling)
+
+
+def test_the_top_level_places_each_wire_load_once(tmp_path):
+    found = loads(o1p=30e-15, o1n=0.0, INP_FB=3e-15, vb_in=20e-15, vcmfb_drive=4e-15, o1p__o1n=5e-15,
+                  o2__OUT=2e-15, o2__vb_sfg=1e-15, INP__INP_FB=6e-15)
+    top = blocks.Top(schematic_top(tmp_path), found)
+    assert top.wires() == [(("o1p",), 30e-15), (("INP",), 3e-15), (("o1p", "o1n"), 5e-15), (("o2", "OUT"), 2e-15)]
+    assert top.cells() == ["kilna_bias", "kilna_core", "kilna_diso", "kilna_sf"]
+
+    # bias loads go in every deck that reaches them, a signal-to-bias load in its owner's deck only
+    core, outer = top.part("kilna_core")
+    assert "kilna_core" in core and "kilna_diso" not in core and "kilna_sf" not in core
     assert outer[:7] == ["VDD", "VSS", "INP", "INN", "OUT", "EN", "IREF"]
+    assert capacitors(core) == {"vb_in VSS 2e-14", "vcmfb_drive VSS 4e-15"}
+    assert capacitors(top.part("kilna_diso")[0]) == {"vb_in VSS 2e-14", "o2 vb_sfg 1e-15"}
+    assert capacitors(top.part("kilna_sf")[0]) == {"vb_in VSS 2e-14"}
+
+    # with wires, every load on the nets the deck reaches
+    assert capacitors(top.part("kilna_diso", "kilna_sf", wires=True)[0]) == {
+        "vb_in VSS 2e-14", "o1p VSS 3e-14", "o1p o1n 5e-15", "o2 OUT 2e-15", "o2 vb_sfg 1e-15"}
+
+
+def capacitors(part):
+    return {line.split(" ", 1)[1] for line in part.split("\n") if line.startswith("Cwire")}
+
+
+def test_the_reference_decks_take_only_the_product_from_the_schematic(tmp_path):
+    top = blocks.Top(schematic_top(tmp_path))
+    assert top.product.split("\n")[0] == ".subckt kilna VDD VSS INP INN OUT EN IREF G1 G0"
+    assert "kilna_split" in top.product and ".subckt kilna_split" not in top.product
+    assert top.wires() == []
+
+
+def test_a_top_level_with_estimated_wire_loads_fails(tmp_path):
+    path = schematic_top(tmp_path, lambda line: line + "\nCwo1p o1p VSS 30f" if line.startswith("Xsf ") else line)
+    with pytest.raises(model.ModelError, match="kilna_split holds Cwo1p, but the wire loads now come from"):
+        blocks.Top(path)
+
+
+def test_a_wire_load_that_no_stage_holds_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="the wire load on INP to OUT .* reaches no single block"):
+        blocks.Top(schematic_top(tmp_path), loads(INP__OUT=1e-15))
 
 
 def test_a_top_level_without_a_block_fails(tmp_path):
-    text = (ROOT / "circuits" / "kilna.spice").read_text()
-    lines = [line for line in text.split("\n") if not line.startswith("Xsf ")]
-    (tmp_path / "kilna.spice").write_text("\n".join(lines))
+    path = schematic_top(tmp_path, lambda line: None if line.startswith("Xsf ") else line)
     with pytest.raises(model.ModelError, match="no instance of kilna_sf"):
-        blocks.Top(tmp_path / "kilna.spice")
+        blocks.Top(path)
 
 
 def test_spice_numbers_take_their_suffixes():

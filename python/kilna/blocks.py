@@ -1,11 +1,11 @@
 """Block runs for the cascade model"""
 
-import re
 from pathlib import Path
 
 import numpy as np
 
-from . import model, sweep
+from . import model, sweep, wires
+from .wires import number  # noqa: F401
 
 # first-stage, second-stage and output blocks, with the nets they hand on
 BLOCKS = {
@@ -31,58 +31,52 @@ WEIGHT_GM = 1e-3
 WEIGHT_R = 1e3
 WEIGHT_C = 159.155e-15
 
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
-
-
-def number(text):
-    found = VALUE.match(text.strip())
-    if not found:
-        raise model.ModelError(f"{text!r} is not a SPICE number")
-    return float(found[1]) * SUFFIX.get((found[2] or "").lower(), 1.0)
-
 
 class Top:
-    """The top level of circuits/kilna.spice: kilna_split's instances and wire loads, and how kilna joins it."""
+    """The top level of circuits/kilna.spice: kilna_split's instances, how kilna joins it, and where each wire
+    load between the blocks goes in the model."""
 
-    def __init__(self, path):
+    def __init__(self, path, loads=None):
         self.path = Path(path)
-        try:
-            lines = self.path.read_text().split("\n")
-        except OSError as error:
-            raise model.ModelError(f"{self.path}: cannot read it: {error.strerror or error}") from None
-        self.text = "\n".join(line for line in lines if not line.lower().startswith(".include"))
-        self.split_pins, body = self._subckt(lines, "kilna_split")
-        self.product_pins, product = self._subckt(lines, "kilna")
+        found = wires.subckts(self.path)
+        for name in ("kilna_split", "kilna"):
+            if name not in found:
+                raise model.ModelError(f"{self.path}: no subcircuit {name}")
+        split, product = found["kilna_split"], found["kilna"]
+        self.split_pins, self.product_pins = split.ports, product.ports
         self.instances = {}
-        self.capacitors = []
-        for fields in body:
+        for _, fields in split.lines:
             if fields[0][0].lower() == "x":
                 self.instances[fields[-1]] = fields
             elif fields[0][0].lower() == "c":
-                self.capacitors.append((fields[0], fields[1], fields[2], number(fields[3])))
+                raise model.ModelError(f"{self.path}: kilna_split holds {fields[0]}, but the wire loads now come "
+                                       f"from the drawn top's extraction (python/kilna/wires.py)")
             else:
                 raise model.ModelError(f"{self.path}: kilna_split holds {fields[0]}, which the model does not know")
         missing = [name for name in [SUPPLY, *BLOCKS] if name not in self.instances]
         if missing:
             raise model.ModelError(f"{self.path}: kilna_split has no instance of {', '.join(missing)}")
-        joins = [fields for fields in product if fields[-1] == "kilna_split"]
-        if len(joins) != 1:
-            raise model.ModelError(f"{self.path}: kilna does not hold exactly one kilna_split")
+        joins = [fields for _, fields in product.lines if fields[-1] == "kilna_split"]
+        if len(joins) != 1 or len(product.lines) != 1:
+            raise model.ModelError(f"{self.path}: kilna does not hold exactly one kilna_split and nothing else")
         self.joined = joins[0][1:-1]
+        if len(self.joined) != len(self.split_pins):
+            raise model.ModelError(f"{self.path}: kilna joins {len(self.joined)} nets to kilna_split's "
+                                   f"{len(self.split_pins)} pins")
+        self.product = "\n".join([f".subckt kilna {' '.join(self.product_pins)}", " ".join(joins[0]), ".ends"])
 
-    def _subckt(self, lines, name):
-        start = [index for index, line in enumerate(lines)
-                 if line.split()[:2] == [".subckt", name]]
-        if len(start) != 1:
-            raise model.ModelError(f"{self.path}: no single subcircuit {name}")
-        body = []
-        for line in lines[start[0] + 1:]:
-            if line.lower().startswith(".ends"):
-                return lines[start[0]].split()[2:], body
-            if line.strip() and not line.startswith("*"):
-                body.append(line.split())
-        raise model.ModelError(f"{self.path}: {name} has no .ends")
+        # place every load, dropping those that kilna shorts
+        self.loads = []
+        for nets, farad in loads.items() if loads else []:
+            if len({self.outer(net) for net in nets}) < len(nets):
+                continue
+            if not self._placed(nets):
+                raise model.ModelError(f"the wire load on {' to '.join(nets)} ({farad * 1e15:.3g} fF) reaches no "
+                                       f"single block's deck or stage, so the model cannot hold it")
+            self.loads.append((tuple(nets), farad))
+
+    def cells(self):
+        return list(dict.fromkeys(fields[-1] for fields in self.instances.values()))
 
     def signal(self):
         nets = []
@@ -90,32 +84,59 @@ class Top:
             nets += [net for net in nodes if net not in nets]
         return nets
 
+    def outer(self, net):
+        """kilna's net for one of kilna_split's."""
+        return dict(zip(self.split_pins, self.joined)).get(net, net)
+
+    def reached(self, names):
+        """kilna_split's nets in the deck of the supply and these blocks: their own and those the bench drives."""
+        found = {net for name in [SUPPLY, *names] for net in self.instances[name][1:-1]}
+        return found | {net for net in self.split_pins
+                        if self.outer(net) in self.product_pins and self.outer(net) not in self.signal()}
+
+    def owner(self, nets):
+        """The first block whose stage holds the load's signal nets and whose deck reaches its other nets."""
+        signal = {self.outer(net) for net in nets} & set(self.signal())
+        return next((name for name, nodes in BLOCKS.items()
+                     if signal <= set(nodes) and set(nets) <= self.reached([name])), None)
+
+    def _placed(self, nets):
+        if {self.outer(net) for net in nets} <= set(self.signal()):
+            return any({self.outer(net) for net in nets} <= set(nodes) for nodes in BLOCKS.values())
+        return self.owner(nets) is not None
+
     def wires(self):
-        """The wire-load estimates on the nets between blocks, (net, farad)."""
+        """The wire loads between signal nets and ground or each other, which the stages take: (nets, farad)
+        on kilna's nets."""
         found = []
-        for name, first, second, farad in self.capacitors:
-            if first in self.signal() and second == "VSS":
-                found.append((first, farad))
-            elif first in self.signal() or second in self.signal():
-                raise model.ModelError(f"{self.path}: {name} is not a capacitor from a block net to VSS")
+        for nets, farad in self.loads:
+            outer = tuple(self.outer(net) for net in nets)
+            if set(outer) <= set(self.signal()):
+                found.append((outer, farad))
         return found
 
     def part(self, *names, wires=False):
-        """Subcircuits model_part (the product's pins and the block nets) with only the supply and these blocks,
-        and with wires set the wire loads on the nets of those blocks as well."""
+        """Subcircuits model_part (the product's pins and the block nets) with only the supply and these blocks.
+        It holds the wire loads on bias nets that the deck reaches, those from a signal net to a bias net that
+        the named block owns, and with wires set every load on the nets the deck reaches."""
         kept = [self.instances[SUPPLY]] + [self.instances[name] for name in names]
-        reached = {node for name in names for node in BLOCKS[name]}
-        loads = [capacitor for capacitor in self.capacitors
-                 if capacitor[1] not in self.signal() or (wires and capacitor[1] in reached)]
+        reached = self.reached(names)
+        lines = []
+        for nets, farad in self.loads:
+            signal = {self.outer(net) for net in nets} & set(self.signal())
+            if not set(nets) <= reached:
+                continue
+            if not signal or wires or (len(signal) < len(nets) and self.owner(nets) in names):
+                ends = list(nets) if len(nets) == 2 else [nets[0], "VSS"]
+                lines.append(f"Cwire{len(lines) + 1} {ends[0]} {ends[1]} {farad:.9g}")
         inner = self.split_pins + [net for net in self.signal() if net not in self.split_pins]
         outer = self.product_pins + [net for net in self.signal() if net not in self.product_pins]
         joined = self.joined + [net for net in self.signal() if net not in self.split_pins]
-        lines = [f".subckt model_part_split {' '.join(inner)}"]
-        lines += [" ".join(fields) for fields in kept]
-        lines += [f"{name} {first} {second} {farad:g}" for name, first, second, farad in loads]
-        lines += [".ends", f".subckt model_part {' '.join(outer)}", f"Xamp {' '.join(joined)} model_part_split",
-                  ".ends"]
-        return "\n".join(lines), outer
+        text = [f".subckt model_part_split {' '.join(inner)}"]
+        text += [" ".join(fields) for fields in kept] + lines
+        text += [".ends", f".subckt model_part {' '.join(outer)}", f"Xamp {' '.join(joined)} model_part_split",
+                 ".ends"]
+        return "\n".join(text), outer
 
 
 def net(name):
@@ -129,10 +150,11 @@ def supply(gain):
             "VG0 g0 0 {vdd*(gain - 2*floor(gain/2))}", ""]
 
 
-def block_deck(top, block, header, netlist, grid, gain=3):
-    """An ngspice deck that characterises one block at its ports, every port terminated."""
+def block_deck(top, block, header, cells, grid, gain=3):
+    """An ngspice deck that characterises one block at its ports, every port terminated, on the cells'
+    extractions (one file each)."""
     part, outer = top.part(block)
-    circuit = [f".include {header}", f".include {netlist}", top.text, part, "", *supply(gain),
+    circuit = [f".include {header}", *(f".include {path}" for path in cells), part, "", *supply(gain),
                f"Xdut {' '.join(net(name) for name in outer)} model_part"]
     return port_deck(f"kilna model, {block} at its ports", "\n".join(circuit), [net(name) for name in BLOCKS[block]],
                      grid)
