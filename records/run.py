@@ -24,7 +24,8 @@ SETTINGS = [0, 1, 2, 3]
 
 # pad capacitance steps a pin, in fF, in the highest setting, and the figures whose rows a step must meet
 PAD_STEPS = [0, 50, 100, 150, 200, 225, 250, 275, 300, 400, 600]
-PAD_STEPS_RC = [0, 50, 100, 150, 175, 200, 225, 250, 275, 300]
+# One noise run on the whole rc extraction takes 15 to 20 minutes, so the rc steps stop at 150 fF.
+PAD_STEPS_RC = [0, 50, 100, 150]
 PAD_CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
 PAD_CORNERS_RC = ["ff_hot", "ss_hot"]
 PAD_FIGURES = ["sp.s11_max_db", "noise.nf_max_db"]
