@@ -196,7 +196,7 @@ The plan of kilna was reviewed by reading and hand calculation before any sizing
    * - EM-1
      - Current density in the blocks' metal. The kit gives no electromigration rule for its analog layers. Its digital technology LEF allows 2.8 mA/um on met1 and met2 (6.8 mA/um on met3 and met4) at 90 C, and a kit maintainer's estimate in a public discussion is about 0.65 mA/um. The core's met1 VSS strap carries 9.5 mA from one end at 2.64 mA/um, and its 0.8 um output lines at most about 1.2 mA/um, both over that estimate.
      - moderate
-     - Each block's straps are sized against the digital figure and listed in the README's layout section (Straps and current density): the densest are the core's VSS strap (2.64 mA/um), kilna_diso's s1 and s2 lines where one line carries a side's 1.2 mA (2.0 mA/um) and kilna_sf's OUT strap at its signal peak (1.7 mA/um if one layer carried it all). kilna_diso's sinks reach VSS through a met4 plane (0.19 mA/um) and its mirror's rail is joined to the PMOS band's VDD tie. Open: the top assembly feeds the core's VSS strap from both ends, which halves its density. The estimate is not a kit rule, so no row holds it.
+     - Each block's straps are sized against the digital figure and listed in the README's layout section (Straps and current density): the densest are the core's VSS strap (2.64 mA/um), kilna_diso's s1 and s2 lines where one line carries a side's 1.2 mA (2.0 mA/um) and kilna_sf's OUT strap at its signal peak (1.7 mA/um if one layer carried it all). kilna_diso's sinks reach VSS through a met4 plane (0.19 mA/um) and its mirror's rail is joined to the PMOS band's VDD tie. The top assembly feeds the core's VSS strap from both ends, which halves its density. The estimate is not a kit rule, so no row holds it.
      - Hand figures from the drawn widths and the schematics' currents at tt; no run measures current density. The straps' drops were read from an ``op`` run on kilna_diso's rc extraction at ss_hot (VSS within 2.7 mV of the pin after the plane, against 13 mV; doc/failures.md, "Gain windows of kilna_diso on its rc extraction").
    * - R7-1
      - The lowest setting, the mode for strong signals, compressed at -21.3 dBm at ss_cold against -20 dBm (-10.9 dBm at tt), and at ff_cold its gain rose by more than 1 dB up to -14 dBm and never fell 1 dB inside the bench's levels, so the bench printed no figure there. At ss_cold the first stage was linear at -20 dBm and the second stage lost 1.07 dB: the PMOS mirror took 1.03 V of Vsg, so the pair's drains sat at 0.59 V over sources at 0.36 V, and with the degenerated sources swinging 0.16 V a side and o2 0.11 V the pair left saturation at the peaks (least v(o2) - v(s2) 0.055 V). The row judged tt alone.
@@ -261,10 +261,50 @@ The plan of kilna was reviewed by reading and hand calculation before any sizing
    * - R9-7
      - The noise figure on every block's rc extraction is 4.997 dB at ss_hot against 5 dB: the three new blocks' resistance adds 0.33 dB against the core's alone (4.67 dB), and the rc extraction reads 0.57 dB more than the c one (4.43 dB), which judges the locked row.
      - moderate
-     - None yet: the row is met, by 0.003 dB. The contributions are not taken on the rc extraction (R9-4), so the shares of the three blocks' wiring are not split; shorting each block's resistors in turn on scratch copies, as for kilna_diso's gain (doc/failures.md), is the next step, and the s1 and s2 lines of kilna_diso's core row the first candidate.
+     - With the top drawn the row first missed (R10-1); the input pair now runs at 4.6 mA a side and kilna_bias's VSS follows the core's, which gives about 0.1 dB of margin on the whole rc extraction. One noise run with contributions on the whole rc extraction (a copy of the project during the repair, ss_hot) put the wiring at 13.5% of the output noise at 1.4 GHz, the inputs' lines and the second stage's gate lines the largest shares.
      - ``signoff run signoff/kilna_rc.toml`` in ``make signoff`` at commit d864d74: nf_rc 4.997 dB at ss_hot, 3.67 dB at tt.
    * - R9-8
      - The datasheet's setting-00 intercept came from the core-only netlist; with four blocks drawn it reads lower.
      - minor
      - Figure withdrawn for this revision.
      - Reported in issue 23; the two-tone bench was not run again here.
+   * - R10-1
+     - With the top drawn, the noise figure on the whole rc extraction read 5.012 dB at ss_hot (limit 5 dB). The supply network's DC drops left the input pair's sources 3.3 to 5.3 mV above vb_in's replica in kilna_bias, so the pair ran under its design current, and the network's resistance added noise of its own.
+     - serious
+     - kilna_bias takes its VSS only from the core's right VSS feed, so the pair sits within 2 mV of its replica, and the pair runs at 4.6 mA a side (46 source fingers in kilna_bias, 1.5 mW more). Five recorded attempts in doc/failures.md, "Noise figure over its limit on the whole rc extraction".
+     - nf_rc in signoff/kilna_rc.toml at ss_hot: 4.897 dB in ``make signoff`` at commit a3410ed (5.012 dB as first drawn).
+   * - R10-2
+     - The model's wire loads: the top's met4 and met5 shield a few couplings inside kilna_core, so the flat extraction holds 2.9 aF less from vcm_ref to INN (and 2.4 aF less to INP) than the core's own extraction, and a rule that failed every negative pair difference stopped the model bench.
+     - moderate
+     - A coupling stays two-terminal only between two nets that join blocks, or two pins that kilna joins; any other coupling counts in each net's own total. A negative difference on a net's total or on a kept pair still fails.
+     - tests/test_wires.py (a shielded coupling to a one-block pin, and a negative pair that fails); model_nf and model_s11 at every corner.
+   * - R10-3
+     - The gain-decoding fault swapped kilna_diso's pin labels, but the top connects G1 and G0 by position, so the whole layout no longer matched and the fault's build stopped instead of the step row catching it.
+     - moderate
+     - The fault's patch also takes each gain pin of the top to the other line, so LVS matches and only the function is wrong.
+     - signoff/kilna.toml, faults, gain_decoding caught by steps.
+   * - R10-4
+     - kilna_bias's VSS now follows the core's, so the second stage's sinks sit 11.4 mV under their replica's source (the supply bench's vb_tail figure at tt) and run about a tenth above their design current, and the follower's sink 3.6 mV under.
+     - moderate
+     - None yet. The rows of the whole amplifier hold with it; kilna_diso's own rows judge the block against an ideal VSS. A sense line from each replica to its users' VSS is the next step.
+     - supply_shift, a stretch row of signoff/kilna_rc.toml at tt.
+   * - R10-5
+     - kilna's core supply, VDDCORE, reaches the core's VDD band at its left end only, so the band falls up to 32 mV at its right end at tt.
+     - moderate
+     - None yet: tapping the band from met5 (attempt 2 in the failure note above) cost noise figure. The CMFB sets the PMOS partners' operating point, so the drop shows as a shift of vcmfb.
+     - supply bench, core_vdd_fall_mv at tt.
+   * - R10-6
+     - The floorplan is sparse: kilna is 416 x 458 um (190,530 um2) for 82,775 um2 of blocks, because the bias channel and the 20 um trunks take the rest.
+     - minor
+     - None yet. kilna_bias above kilna_sf and a narrower channel would save about a fifth.
+     - kilna.area_um2 in signoff/kilna_top.toml.
+   * - R10-7
+     - Magic writes large junction perimeters of the whole extraction with a SPICE suffix (ps=1.54658k), which layout/merge_fingers.py refused.
+     - minor
+     - The script reads SPICE suffixes; a garbled value still fails.
+     - tests/test_merge_fingers.py.
+   * - R10-8
+     - ``make records`` ran its rc pad steps through the noise bench with every contribution kept, about 9.5 GB a run on the whole rc extraction, and six of eight runs were killed for memory.
+     - minor
+     - None yet: the record's rc steps should take noise_rc with contributions = 0. The pad limit in the datasheet stands on the c steps and on the rc runs that finished (doc/failures.md).
+     - doc/records.md at commit 2ac0013, Failures section.

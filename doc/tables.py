@@ -41,15 +41,16 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
 
 # where each configuration's figures come from
 CONFIGS = [
-    ("kilna", "transistors, four blocks extracted (c, parallel fingers merged)"),
-    ("kilna_rc", "transistors, four blocks extracted (rc)"),
+    ("kilna", "transistors, whole layout extracted (c, parallel fingers merged)"),
+    ("kilna_rc", "transistors, whole layout extracted (rc)"),
+    ("kilna_top", "transistors, the product with its joins extracted (c)"),
     ("kilna_core", "kilna_core alone, extracted (rc)"),
     ("kilna_diso", "kilna_diso alone, extracted (rc)"),
     ("kilna_sf", "kilna_sf alone, extracted (rc)"),
     ("kilna_bias", "kilna_bias alone, extracted (rc)"),
     ("kilna_dc", "schematic"),
 ]
-MODEL = "model, from block runs on the four blocks' extractions (c, parallel fingers merged)"
+MODEL = "model, from block runs on each block's own extraction with the wiring between blocks from the whole one (c)"
 
 
 class TableError(Exception):

@@ -38,54 +38,56 @@ The benches use 50 pF input DC blocks and a 1 nF output block. The input gates r
 
 ## Results
 
-The first table gives the figures of the locked rows from one `signoff run signoff/kilna.toml`, made by `make signoff` at commit d864d74 on this machine (a working checkout, not a clean clone), in the highest gain setting (G1 G0 = 11). doc/datasheet.md holds the same figures with every row in one table. All four blocks, kilna_core, kilna_diso, kilna_sf and kilna_bias, are simulated from their Magic extractions with wiring capacitance ("c"), each row's parallel fingers written as one instance of m fingers (layout/merge_fingers.py; signoff checks each merged netlist against the schematic and Magic's capacitance, and doc/failures.md, "Transients on the four extracted blocks", compares it with Magic's unmerged netlist). Only the wiring between the blocks keeps its estimates in kilna_split until the top assembly is drawn. The worst column is the worst of the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold), and for the common-mode row the worst of 30 mismatch samples at each corner.
+The first table gives the figures of the locked rows from one `signoff run signoff/kilna.toml`, made by `make signoff` at commit a3410ed on this machine (a working checkout, not a clean clone), in the highest gain setting (G1 G0 = 11). doc/datasheet.md holds the same figures with every row in one table. The amplifier is simulated from the Magic extraction of the drawn kilna_split, the four blocks and the wiring between them, with wiring capacitance ("c"), each row's parallel fingers written as one instance of m fingers (layout/merge_fingers.py; signoff checks the merged netlist against the schematic and Magic's capacitance, and doc/failures.md, "Transients on the four extracted blocks", compares such a netlist with Magic's unmerged one). kilna, the product, adds only the joins of kilna_split's loop pins at its top edge; signoff/kilna_top.toml judges its DRC, LVS, LEF and gain on its own extraction. The worst column is the worst of the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold), and for the common-mode row the worst of 30 mismatch samples at each corner.
 
 | Row | Limit | tt | Worst | Where | Netlist |
 |---|---|---|---|---|---|
-| Ssd21, least over 0.4 to 1.4 GHz | at least 12 dB | 20.7 dB | 17.5 dB | ss_hot | four blocks extracted, c |
-| Noise figure, most over the band | at most 5 dB | 3.20 dB | 4.43 dB | ss_hot | four blocks extracted, c |
-| Sdd11, most over the band | at most -8 dB | -12.5 dB | -9.2 dB | ff_hot | four blocks extracted, c |
-| Rollett K, least over 0.1 to 10 GHz | above 1 | 763 | 698 | ss_cold | four blocks extracted, c |
-| Differential over common-mode gain at 1 GHz | at least 20 dB | 24.2 dB (median) | 20.6 dB | ss_hot, sample 16 | four blocks extracted, c |
-| Power, enabled | at most 40 mW | 27.7 mW | | tt only | four blocks extracted, c |
-| Transducer gain of a -40 dBm, 1 GHz tone after EN | at least 12 dB | 22.3 dB | 19.2 dB | ss_hot | four blocks extracted, c |
-| CMFB phase margin | at least 45 deg | 58.2 deg | 56.5 deg | ff_cold | four blocks extracted, c |
-| Least abs(1 + T) of the shunt loop, 50 ohm a pin | at least 0.5 | 0.94 | 0.93 | ss_hot | four blocks extracted, c |
-| Start-up settle time after EN | at most 5 us | 2.97 us | 3.38 us | ss_cold | four blocks extracted, c |
-| Model noise figure against the transistors at 1 GHz | at most 0.5 dB | 0.0003 dB | 0.0003 dB | ss_hot | model, the reduced cascade from block runs on the four blocks' extractions, c |
-| Input 1 dB compression (stretch) | above -20 dBm | -29.2 dBm | | tt only, missed | four blocks extracted, c |
-| Noise figure at 0.4 GHz (stretch) | at most 3.5 dB | 3.20 dB | | tt only | four blocks extracted, c |
+| Ssd21, least over 0.4 to 1.4 GHz | at least 12 dB | 21.0 dB | 17.8 dB | ss_hot | whole layout extracted, c |
+| Noise figure, most over the band | at most 5 dB | 3.14 dB | 4.32 dB | ss_hot | whole layout extracted, c |
+| Sdd11, most over the band | at most -8 dB | -12.5 dB | -9.2 dB | ff_hot | whole layout extracted, c |
+| Rollett K, least over 0.1 to 10 GHz | above 1 | 708 | 650 | ss_cold | whole layout extracted, c |
+| Differential over common-mode gain at 1 GHz | at least 20 dB | 24.4 dB (median) | 20.6 dB | ss_hot, sample 16 | whole layout extracted, c |
+| Power, enabled | at most 40 mW | 29.2 mW | | tt only | whole layout extracted, c |
+| Transducer gain of a -40 dBm, 1 GHz tone after EN | at least 12 dB | 22.4 dB | 19.4 dB | ss_hot | whole layout extracted, c |
+| CMFB phase margin | at least 45 deg | 58.7 deg | 57.0 deg | ff_cold | whole layout extracted, c |
+| Least abs(1 + T) of the shunt loop, 50 ohm a pin | at least 0.5 | 0.92 | 0.92 | ss_hot | whole layout extracted, c |
+| Start-up settle time after EN | at most 5 us | 2.88 us | 3.29 us | ss_cold | whole layout extracted, c |
+| Model noise figure against the transistors at 1 GHz | at most 0.5 dB | 0.0003 dB | 0.0007 dB | ff_cold | model, each block's own extraction (c) with the wiring between blocks from the whole one |
+| Input 1 dB compression (stretch) | above -20 dBm | -29.3 dBm | | tt only, missed | whole layout extracted, c |
+| Noise figure at 0.4 GHz (stretch) | at most 3.5 dB | 3.14 dB | | tt only | whole layout extracted, c |
 
-Against the same rows with only the core drawn (`make signoff` at commit 7644044), the three drawn blocks cost 1.2 dB of least Ssd21 at ss_hot (18.7 to 17.5 dB), 0.09 dB of noise figure there (4.34 to 4.43 dB) and 2.7 dB of the common-mode ratio's worst sample (23.3 to 20.6 dB, 0.6 dB over its limit): the wiring capacitance on the second stage's sources and o2 (doc/failures.md, "Gain steps of the drawn kilna_diso").
+Against the same rows with every block extracted but the wiring between them estimated (`make signoff` at commit d864d74), the drawn top and the input pair's 10% more current give 0.3 dB more least Ssd21 (17.5 to 17.8 dB at ss_hot) and 0.11 dB less noise figure there (4.43 to 4.32 dB); the common-mode ratio's worst sample is unchanged at 20.6 dB, 0.6 dB over its limit, and the power rises 1.5 mW.
 
 The tran bench measures its tone 4.45 us after EN, 1 us after the slowest start-up, as the locked row's wording now says. It runs the start-up on the simulator's own steps of up to 2 ns and forces 50 ps steps from 4.94 us, just before the measured window. On the same circuit at tt it reads 0.013 dB from the earlier bench, which stepped at 50 ps throughout (`signoff sim` at commit fca995d).
 
-The specification asks for the small-signal rows on extracted transistors. A capacitance-only extraction leaves out the series resistance of the gate lines, straps, supplies and contacts, so signoff/kilna_rc.toml runs the sp and noise benches again with every block's resistance extraction ("rc", about 90,000 wiring resistors) and holds the same limits as project rows at every corner. That extraction is too large for the transients (a 5 us run would take hours a corner), so the locked rows stay on "c". The sp bench solves it with ngspice's KLU; the noise bench, which ngspice cannot run with KLU, runs there without its device contributions (doc/failures.md, "Resistance extraction solved with KLU"). The figures below come from `signoff run signoff/kilna_rc.toml` in the same `make signoff`.
+The specification asks for the small-signal rows on extracted transistors. A capacitance-only extraction leaves out the series resistance of the gate lines, straps, supplies and contacts, so signoff/kilna_rc.toml runs the sp and noise benches again on the whole layout's resistance extraction ("rc", about 95,000 wiring resistors) and holds the same limits as project rows, each at the corner where it bound on every block's rc extraction (`make signoff` at commit d864d74, all five corners): one noise run on the whole extraction takes 15 to 20 minutes on one thread. That extraction is too large for the transients, so the locked rows stay on "c". The sp bench solves it with ngspice's KLU; the noise bench, which ngspice cannot run with KLU, runs there without its device contributions (doc/failures.md, "Resistance extraction solved with KLU"). The figures below come from `signoff run signoff/kilna_rc.toml` in the same `make signoff`.
 
-| Row | Limit | tt | Worst | Where |
-|---|---|---|---|---|
-| Ssd21, least over the band | at least 12 dB | 19.8 dB | 16.6 dB | ss_hot |
-| Noise figure, most over the band | at most 5 dB | 3.67 dB | 4.997 dB | ss_hot |
-| Sdd11, most over the band | at most -8 dB | -12.1 dB | -9.0 dB | ff_hot |
-| Rollett K, least over 0.1 to 10 GHz | above 1 | 920 | 846 | ss_cold |
+| Row | Limit | Value | Corner |
+|---|---|---|---|
+| Ssd21, least over the band | at least 12 dB | 16.8 dB | ss_hot |
+| Noise figure, most over the band | at most 5 dB | 4.90 dB | ss_hot |
+| Sdd11, most over the band | at most -8 dB | -9.0 dB | ff_hot |
+| Rollett K, least over 0.1 to 10 GHz | above 1 | 814 | ss_cold |
 
-The noise figure on every block's rc extraction is met at ss_hot by 0.003 dB: the three new blocks' resistance adds 0.33 dB there against the core's alone (4.67 dB at commit 7644044), and the rc extraction reads 0.57 dB more than the c one. It is the row with the least margin, and doc/design_review.rst (R9-7) keeps it open.
+The noise figure on the whole rc extraction keeps 0.10 dB of margin at ss_hot. With the top first drawn it read 5.012 dB there, and two changes recovered it (doc/failures.md, "Noise figure over its limit on the whole rc extraction"): kilna_bias takes its VSS only from the core's VSS feed, so that the input pair's sources sit within 2 mV of vb_in's replica, and the input pair runs at 4.6 mA a side instead of 4.2 mA. The rc extraction reads 0.58 dB more noise figure at ss_hot than the c one (4.32 dB), which judges the locked row. doc/design_review.rst (R9-7, R10-1) keeps the history.
+
+The supply bench in the same configuration reads the DC drop between kilna_bias's replicas and the devices that they bias, from an operating point on the whole rc extraction at tt. The input pair's sources sit 1.8 mV above vb_in's replica and the CMFB tail's 2.6 mV above its own, while the second stage's sinks sit 11.4 mV under theirs and the follower's sink 3.6 mV under: those two run about a tenth and a thirtieth above their design currents. The core's VSS rises at most 23.7 mV over the VSS pin and its VDD band falls at most 31.9 mV at its right end, fed from VDDCORE at its left end. The stretch row supply_shift prints the largest of the four shifts against a 5 mV goal, and misses it (11.4 mV, doc/design_review.rst, R10-4).
 
 The project adds rows of its own to signoff/kilna.toml, holds the headroom row in signoff/kilna_dc.toml, which keeps every block's schematic, and each drawn block's own rows in its own configuration (`signoff run` of each in the same `make signoff`).
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
 | VDD current with EN low, IREF excluded, every gain setting | at most 10 uA | 0.003 uA | 0.39 uA | ff_hot, setting 00 |
-| Least abs(1 + T) of the common-mode shunt loop, floating 100 ohm source, 0.2 pF a pin | at least 0.5 | 0.84 | 0.81 | ss_hot |
+| Least abs(1 + T) of the common-mode shunt loop, floating 100 ohm source, 0.2 pF a pin | at least 0.5 | 0.84 | 0.80 | ss_hot |
 | Nyquist decision on that loop from its crossings (1 stable) | at least 1 | 1 | 1 | every corner |
-| Start-up settle time with that floating source | at most 5 us | 0.97 us | 1.12 us | ss_cold |
-| CMFB phase margin at ss_hot with -20 C | at least 45 deg | | 54.4 deg | that crossing only |
-| Common-mode ratio, 30 samples at ff_cold with 85 C and 1.62 V | at least 20 dB | | 21.7 dB | that crossing, sample 8 |
+| Start-up settle time with that floating source | at most 5 us | 0.98 us | 1.15 us | ss_cold |
+| CMFB phase margin at ss_hot with -20 C | at least 45 deg | | 55.0 deg | that crossing only |
+| Common-mode ratio, 30 samples at ff_cold with 85 C and 1.62 V | at least 20 dB | | 21.8 dB | that crossing, sample 16 |
 | Sdd11 in the settings 10, 01 and 00 | at most -8 dB | | -9.3 dB | ff_hot, setting 10 |
-| Rollett K in the settings 10, 01 and 00 | above 1 | | 1188 | ss_cold, setting 10 |
-| Least gain step over the band | at least 3 dB | 5.57 dB | 4.88 dB | ss_hot |
-| Most departure of a gain step from 6 dB over the band | at most 1 dB | 0.50 dB | | tt only |
-| Input 1 dB compression in setting 00 | at least -20 dBm | -16.4 dBm | -17.4 dBm | ss_cold (rows p1db_lowest at tt, p1db_lowest_slow and p1db_lowest_fast) |
+| Rollett K in the settings 10, 01 and 00 | above 1 | | 1107 | ss_cold, setting 10 |
+| Least gain step over the band | at least 3 dB | 5.57 dB | 4.89 dB | ss_hot |
+| Most departure of a gain step from 6 dB over the band | at most 1 dB | 0.48 dB | | tt only |
+| Input 1 dB compression in setting 00 | at least -20 dBm | -16.5 dBm | -17.5 dBm | ss_cold (rows p1db_lowest at tt, p1db_lowest_slow and p1db_lowest_fast) |
 | Least Vds over Vdsat of the named current sources and amplifying devices, every gain setting (schematics) | at least 50 mV | 162 mV | 72.9 mV | ss_hot, setting 00 |
 | Sdd11 of the core alone into the second stage (signoff/kilna_core.toml, "rc") | at most -8 dB | -12.5 dB | -9.3 dB | ff_hot |
 | kilna_diso's gain into the follower at 1 GHz, setting 11 (signoff/kilna_diso.toml, "rc") | 2.86 to 6.21 dB | 4.22 dB | 2.79 dB | ss_hot, missed, in signoff/pending |
@@ -98,14 +100,15 @@ The project adds rows of its own to signoff/kilna.toml, holds the headroom row i
 | kilna_sf's output reflection into 50 ohm | at most -8 dB | -11.6 dB | -9.5 dB | ff_cold |
 | kilna_bias's tail reference ratio against IREF (signoff/kilna_bias.toml, "rc") | 0.9 to 1.1 | 1.019 | 0.984 and 1.035 | ff_hot and ss_hot |
 | Sdd11 of the cascade model, most over the band | at most -8 dB | -12.5 dB | -9.2 dB | ff_hot |
+| Ssd21 of the product with its joins drawn, least over the band (signoff/kilna_top.toml, "c") | at least 12 dB | 21.0 dB | 17.8 dB | ss_hot |
 
-A stretch row prints the noise figure of the three lower settings at tt against the 5 dB limit of the highest: 4.81, 8.09 and 11.8 dB from setting 10 down, which the lower settings are not built to meet.
+A stretch row prints the noise figure of the three lower settings at tt against the 5 dB limit of the highest: 4.72, 8.03 and 11.7 dB from setting 10 down, which the lower settings are not built to meet.
 
 The power-down limit of 10 uA is 0.07% of the enabled current. A radio that enables the amplifier 1% of the time then spends at most 6% of the amplifier's charge while it is off. The circuit draws at most 0.39 uA, under a twentieth of that limit.
 
-The cmrr bench also prints the ratio of voltage gains, vout/(vinp - vinn) over vout/((vinp + vinn)/2), which sits 6.02 dB below the row's S-parameter ratio by the 100 and 25 ohm references alone. No row judges it. In the same run its worst sample is 14.3 dB at ss_hot and 15.5 dB at ff_cold with 85 C and 1.62 V, and its median 17.9 dB at tt.
+The cmrr bench also prints the ratio of voltage gains, vout/(vinp - vinn) over vout/((vinp + vinn)/2), which sits 6.02 dB below the row's S-parameter ratio by the 100 and 25 ohm references alone. No row judges it. In the same run its worst sample is 14.2 dB at ss_hot and 15.5 dB at ff_cold with 85 C and 1.62 V, and its median 18.1 dB at tt.
 
-In that `make signoff` every configuration ends `SIGNOFF PASS` except signoff/kilna_diso.toml, which ends `SIGNOFF OPEN` with only the three gain windows above in signoff/pending, and all seven planted faults are caught (five in signoff/kilna.toml, core_via in signoff/kilna_core.toml and sf_via in signoff/kilna_sf.toml, both by LVS). Only `SIGNOFF PASS` means signed off. The configurations took 144 s (kilna), 10 s (kilna_bias), 50 s (kilna_core), 3 s (kilna_dc), 98 s (kilna_diso), 1,115 s (kilna_rc) and 11 s (kilna_sf) of wall time, 1,441 s in all, and the longest single run was kilna_rc's noise run at ff_cold, 1,025 s. `make test` prints these lines after each configuration, and .ci/run prints the time of `make -j 8` and of `make test`. The whole .ci/run on a clean clone of commit 9aba4d1, with ../shared beside it and an empty HOME, took 20.3 minutes (1216 s) on 8 cores: `make -j 8` 26 s and `make test` 1163 s, of which signoff/kilna_rc.toml took 902 s (its longest run, the noise run at ff_cold, 810 s) and signoff/kilna.toml 111 s; every configuration ended as in the `make signoff` above. This line was added after that run, and the commit that adds it changes nothing else.
+In that `make signoff` every configuration ends `SIGNOFF PASS` except signoff/kilna_diso.toml, which ends `SIGNOFF OPEN` with only the three gain windows above in signoff/pending, and all eight planted faults are caught (five in signoff/kilna.toml, core_via in signoff/kilna_core.toml and sf_via in signoff/kilna_sf.toml by LVS, and top_via in signoff/kilna_top.toml by LVS, a via dropped from the top script that splits o2 between kilna_diso and kilna_sf). Only `SIGNOFF PASS` means signed off. With `make records` running beside it for most of the time, the configurations took 295 s (kilna), 12 s (kilna_bias), 51 s (kilna_core), 5 s (kilna_dc), 235 s (kilna_diso), 1,193 s (kilna_rc), 25 s (kilna_sf) and 59 s (kilna_top) of wall time, and the longest single run was kilna_rc's noise run at ss_hot, 1,138 s. `make test` prints these lines after each configuration, and .ci/run prints the time of `make -j 8` and of `make test`.
 
 ## Using the project
 
@@ -113,16 +116,17 @@ You need the sign-off command `signoff` on your path (version 1.6c or later), ng
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the Python environment, draws the four blocks and runs every bench but p1db once at typical through `signoff sim`, printing each figure (`make -j 8` runs the benches side by side). CI runs it on its clean clone before `make test`. The stepped-tone compression bench p1db is the slowest, so it runs only in `make test` and `make corners`. With the environment and the layout built, `make -j 8 --output-sync=target` took 118 s at commit 7644044 on an otherwise idle 8-core machine. |
-| `make layout` | Draws kilna_core, kilna_diso, kilna_sf and kilna_bias into build/BLOCK.gds (the poly resistors through Magic's device procedure, the rest by klayout.db), writes each block's capacitance extraction with `signoff extract layout/extract.toml` and merges its parallel fingers into build/merged/BLOCK.spice (layout/merge_fingers.py). |
-| `make layout-plots` | Draws the layout pictures doc/BLOCK.png from the GDS files. |
-| `make test` | Draws the blocks, runs the measurement tests (tests/test_gds.py reads each block's GDS back with KLayout: one top cell of the block's name, every schematic pin labelled), then runs `signoff run` on every configuration in signoff/ and prints signoff/pending. After each configuration it prints the wall time and the longest simulation run (its bench, corner and seconds, read from the run folders by crossings/run_times.py). This is the check that CI runs. |
+| `make` | Builds the Python environment, draws and extracts the layout and runs every bench but p1db once at typical through `signoff sim`, printing each figure (`make -j 8` runs the benches side by side). CI runs it on its clean clone before `make test`. The stepped-tone compression bench p1db is the slowest, so it runs only in `make test` and `make corners`. With the environment and the layout built, `make -j 8 --output-sync=target` took 118 s at commit 7644044 on an otherwise idle 8-core machine. |
+| `make layout` | Draws kilna_core, kilna_diso, kilna_sf and kilna_bias into build/BLOCK.gds (the poly resistors through Magic's device procedure, the rest by klayout.db), then the top assembly build/kilna_split.gds and the product build/kilna.gds, and writes each cell's LEF abstract, build/CELL.lef (layout/lef.py). |
+| `make extract` | After `make layout`, writes the capacitance extraction of every block and of the whole kilna_split with `signoff extract layout/extract.toml`, and merges each row's parallel fingers into build/merged/CELL.spice (layout/merge_fingers.py). signoff/kilna.toml simulates kilna_split's, the cascade model each block's. |
+| `make layout-plots` | Draws the layout pictures doc/BLOCK.png and doc/kilna.png from the GDS files. |
+| `make test` | Draws and extracts the layout, runs the measurement tests (tests/test_gds.py reads each GDS back with KLayout: one top cell of the cell's name, every schematic pin labelled; tests/test_lef.py reads kilna's LEF back with KLayout's LEF reader and holds it to the GDS), then runs `signoff run` on every configuration in signoff/ and prints signoff/pending. After each configuration it prints the wall time and the longest simulation run (its bench, corner and seconds, read from the run folders by crossings/run_times.py). This is the check that CI runs. |
 | `make corners` | Runs every bench, p1db included, at every corner, outside CI. |
 | `make crossings` | Runs each block's shortest benches at the crossings of the supply, temperature, process and passives ranges, outside CI, and writes doc/crossings.md. |
 | `make nfmin` | Runs the input-device characterisation below. |
 | `make sweep` | Runs the cascade model from 0.1 to 3 GHz at every corner and crossing, outside CI, and writes doc/model_sweep.md. |
 | `make touchstone` | Writes the model's mixed-mode two-port with noise data at each corner into build/kilna_CORNER.s2p, reads each file back with scikit-rf and prints its noise figure at 1 GHz from 100 ohm beside the transistors'. `python crossings/model_sweep.py --touchstone --corner tt` writes one corner. |
-| `make records` | Runs the two-tone intercept and the compression point of every gain setting at tt, the common-mode ratio of every setting over 30 mismatch samples at tt and ss_hot, the pad-capacitance steps and the 1 nF wake-up, outside CI, and writes doc/records.md. At commit 7644044 `python records/run.py --jobs 8` took 33 minutes on 8 cores; `make records` runs four simulations at once. |
+| `make records` | Runs the two-tone intercept and the compression point of every gain setting at tt, the common-mode ratio of every setting over 30 mismatch samples at tt and ss_hot, the pad-capacitance steps and the 1 nF wake-up, outside CI, and writes doc/records.md. At commit 2ac0013 `python records/run.py --jobs 6` took 38 minutes on 8 cores beside a `make signoff`, and six of its rc noise runs ran out of memory (doc/failures.md); `make records` runs four simulations at once. |
 | `make settings` | Runs the cascade model at tt in every gain setting and prints its Ssd21, noise figure and IIP3 against the transistors, outside CI. |
 | `make datasheet` | Draws the datasheet's plots and writes its electrical table from the last `signoff run` of every configuration. |
 
@@ -130,13 +134,13 @@ The measurement code is the Python package in python/kilna, built on numpy and s
 
 ## Cascade model
 
-benches/model.py is a command bench of signoff/kilna.toml. It characterises kilna_core, kilna_diso and kilna_sf, each with kilna_bias, all four on their merged c extractions, at their own ports with .ac and .noise runs, at the corner and gain setting of the run. python/kilna/cascade.py reduces each block to a stage's figures in its neighbours' load: the first stage as a mixed-mode stage (input impedance in each mode at every frequency, differential and common-mode gains into the second stage, output impedance, Fmin, Rn and Yopt), the second stage and the follower as unilateral stages. Gain comes from the chain of voltage gains, Sdd11 from the first stage's input impedance, the noise figure from Friis with available gains, and IIP3 from the intercept cascade. The model_nf and model_s11 rows judge this cascade against the whole amplifier's .noise and .ac in the same run. Because each input impedance is taken in the real load and each output impedance from the real source, the reduction drops only the coupling between the modes at o1, and at all five corners the cascade lands within 0.0004 dB of the transistors' noise figure at 1 GHz (0.003 dB over the band), within 0.016 dB of their Ssd21 and within 0.0012 dB of their Sdd11 over the band (the model bench in `make signoff` at commit d864d74, the four blocks extracted). The full nodal join of python/kilna/model.py, which joins each block's admittance and noise-correlation matrices, stays as the exact reference. It writes the Touchstone files, and the bench prints its figures as a consistency check. Its agreement with the transistors (under 0.0006 dB at 1 GHz in the same run) only shows that the joining is right, because it describes the same linear circuit. tests/test_cascade.py holds the cascade to the join on known blocks and checks Friis and the intercept cascade against hand numbers. `make settings` runs the model at tt in every gain setting and prints its Ssd21, noise figure and IIP3 against the transistors. In that run at commit fa9d76f (`make settings SETTINGS_FLAGS=--transistors-iip3`, tt, 1 GHz) the intercept cascade lands within 0.2 dB of the whole amplifier's two-tone run in settings 1 to 3. In setting 0 it reads -6.5 dBm in phase and -4.0 dBm as phasors against the transistors' -7.5 dBm, where the transistors' products rise 3.6 dB a dB and no intercept is clean (the datasheet, section "Cascade model and system simulation"). The model's Sdd11 row catches the feedback-length fault. tests/test_model.py holds the nodal join's known answers: matched pads in cascade, Friis behind a pad, nodal analysis against the chain formula, a passive two-port through the bench's own port deck, and missing, truncated and garbled block results.
+benches/model.py is a command bench of signoff/kilna.toml. It characterises kilna_core, kilna_diso and kilna_sf, each with kilna_bias, at their own ports with .ac and .noise runs, at the corner and gain setting of the run. Each block comes from its own c extraction (build/merged/BLOCK.spice, made by `make extract` from layout/extract.toml), the same kind of extraction as the whole amplifier that the model is held against. The wiring between the blocks is the whole extraction's capacitance on each net less what the blocks' own extractions already hold on it (python/kilna/wires.py). A coupling stays a two-terminal capacitor between two nets that join blocks (o1p to o1n, vb_tail to vb_sfg), or two pins that kilna joins; any other coupling counts in each net's own total. A negative difference fails the bench, and tests/test_wires.py holds the blocks plus the difference to the flat totals, on made-up netlists with a known answer and on a flat netlist built from today's blocks. So the rows now test the blocks apart against the blocks together, wired as drawn. python/kilna/cascade.py reduces each block to a stage's figures in its neighbours' load: the first stage as a mixed-mode stage (input impedance in each mode at every frequency, differential and common-mode gains into the second stage, output impedance, Fmin, Rn and Yopt), the second stage and the follower as unilateral stages. Gain comes from the chain of voltage gains, Sdd11 from the first stage's input impedance, the noise figure from Friis with available gains, and IIP3 from the intercept cascade. The model_nf and model_s11 rows judge this cascade against the whole amplifier's .noise and .ac in the same run. Because each input impedance is taken in the real load and each output impedance from the real source, the reduction drops only the coupling between the modes at o1, and at all five corners the cascade lands within 0.0007 dB of the transistors' noise figure at 1 GHz (0.005 dB over the band), within 0.03 dB of their Ssd21 and within 0.006 dB of their Sdd11 over the band (the model bench in `make signoff` at commit a3410ed). The full nodal join of python/kilna/model.py, which joins each block's admittance and noise-correlation matrices, stays as the exact reference. It writes the Touchstone files, and the bench prints its figures as a consistency check. Its agreement with the transistors (under 0.0016 dB at 1 GHz in the same run) only shows that the joining is right, because it describes the same linear circuit; the bias nets' couplings that reach two blocks are the part it leaves out. tests/test_cascade.py holds the cascade to the join on known blocks and checks Friis and the intercept cascade against hand numbers. `make settings` runs the model at tt in every gain setting and prints its Ssd21, noise figure and IIP3 against the transistors. In that run at commit fa9d76f (`make settings SETTINGS_FLAGS=--transistors-iip3`, tt, 1 GHz) the intercept cascade lands within 0.2 dB of the whole amplifier's two-tone run in settings 1 to 3. In setting 0 it reads -6.5 dBm in phase and -4.0 dBm as phasors against the transistors' -7.5 dBm, where the transistors' products rise 3.6 dB a dB and no intercept is clean (the datasheet, section "Cascade model and system simulation"). The model's Sdd11 row catches the feedback-length fault. tests/test_model.py holds the nodal join's known answers: matched pads in cascade, Friis behind a pad, nodal analysis against the chain formula, a passive two-port through the bench's own port deck, and missing, truncated and garbled block results.
 
 ## Design notes
 
 ### Input pair current density
 
-The bench benches/nfmin.sp fits the four noise parameters of a 20 um nfet_01v8 at 1 GHz over its current density, with an estimate of the poly gate resistance. In `make nfmin` at tt, NFmin is least (0.10 dB) at 0.20 mA/um, and it stays within 0.1 dB of that from 0.004 to 0.44 mA/um, because the kit's model carries no induced gate noise. Inside that flat window the amplifier's own noise figure is set by the transconductance per milliampere, which is largest at the low end. The input NMOS therefore runs at 18 uA/um (W = 240 um for 4.3 mA a side), where NFmin is between 0.129 and 0.142 dB (the bench's points at 15 and 26 uA/um). At that density the pair and its PMOS partner give about 60 mS a side, which is what a matched input with 750 ohm of feedback needs.
+The bench benches/nfmin.sp fits the four noise parameters of a 20 um nfet_01v8 at 1 GHz over its current density, with an estimate of the poly gate resistance. In `make nfmin` at tt, NFmin is least (0.10 dB) at 0.20 mA/um, and it stays within 0.1 dB of that from 0.004 to 0.44 mA/um, because the kit's model carries no induced gate noise. Inside that flat window the amplifier's own noise figure is set by the transconductance per milliampere, which is largest at the low end. The input NMOS therefore runs at 19 uA/um (W = 240 um for 4.6 mA a side, raised from 4.2 mA for noise figure once the top was drawn, doc/failures.md), where NFmin is between 0.129 and 0.142 dB (the bench's points at 15 and 26 uA/um). At that density the pair and its PMOS partner give about 60 mS a side, which is what a matched input with 750 ohm of feedback needs.
 
 ### Gain settings
 
@@ -144,12 +148,12 @@ G1 and G0 select four settings about 6 dB apart in kilna_diso. The first stage a
 
 | G1 G0 | Ssd21 at 1 GHz, tt | Degeneration across the sources | Input 1 dB compression, tt | Noise figure, most over the band, tt |
 |---|---|---|---|---|
-| 11 | 22.4 dB | none (8 ohm switch) | -29.2 dBm | 3.20 dB |
-| 10 | 16.4 dB | 0.18 kohm | -22.7 dBm | 4.81 dB |
-| 01 | 10.4 dB | 0.63 kohm, and 0.1 pF on o2 | -16.7 dBm | 8.09 dB |
-| 00 | 4.6 dB | 1.9 kohm, and 0.56 pF on o2; half the pair's current, the mirror gate shift and the gate lift | -16.4 dBm | 11.8 dB |
+| 11 | 22.5 dB | none (8 ohm switch) | -29.3 dBm | 3.14 dB |
+| 10 | 16.5 dB | 0.18 kohm | -22.8 dBm | 4.72 dB |
+| 01 | 10.6 dB | 0.63 kohm, and 0.1 pF on o2 | -16.8 dBm | 8.03 dB |
+| 00 | 4.8 dB | 1.9 kohm, and 0.56 pF on o2; half the pair's current, the mirror gate shift and the gate lift | -16.5 dBm | 11.7 dB |
 
-The table's figures are on the four blocks' extractions (c, parallel fingers merged): Ssd21 at 1 GHz from the step bench at tt, the noise figures and the compression points of 11 and 00 from `make signoff` at commit d864d74, and the compression points of 10 and 01 from `signoff sim` of the p1db bench at tt with each setting's own knee at commit 9717227, whose blocks are the same.
+The table's figures are on the whole layout's extraction (c, parallel fingers merged): Ssd21 at 1 GHz from the step bench at tt, the noise figures and the compression points of 11 and 00 from `make signoff` at commit a3410ed, and the compression points of 10 and 01 from `make records` at commit 2ac0013, whose netlists are the same.
 
 The pair's tail is split into two sinks, one under each source, and a symmetric resistor ladder joins the sources. Each rung has an NMOS switch across it, and every rung sits at the sources' 0.30 to 0.41 V, so each switch has full gate drive at every corner. No switch sits at o2, d1 or another node near mid-rail. Each switch gate is fed through 20 kohm so that the channel follows the sources in common mode. The capacitance across the ladder as drawn (about 60 fF between the sources and the rungs' nodes) bypasses it at RF and lifts the lower settings over the band, so MIM capacitors switched from o2 to VSS lower the o2 pole to match: 0.56 pF in the lowest setting and 0.1 pF in setting 01, sized on kilna_diso's extraction (doc/failures.md, "Gain steps of the drawn kilna_diso"). Two gates and four inverters decode the pins. They are static CMOS, so EN low still takes the amplifier to leakage in every setting.
 
@@ -159,11 +163,11 @@ The lowest setting is the mode for strong signals, so it is budgeted on the swin
 - A 40 uA sink pulls the mirror's gate 0.29 V under d1 through 7.2 kohm, so d1 and o2 rise by as much. A 2 pF MIM across the resistor carries the gate at RF, so the mirror's current gain is the same in every setting.
 - A 1.7 uA PMOS copy into each gate feed raises the sources by about 50 mV for the sinks.
 
-The references of these currents sit on vb_tail, which kilna_bias clamps with EN low, so power-down is unchanged. With only the core drawn, at -20 dBm the pair, its sinks and the mirror kept at least 50 mV of Vds over Vdsat at every corner, counting the least instantaneous Vds that the p1db bench prints against Vdsat at the operating point. The tightest were the sinks at ss_hot (58 mV), the mirror's output device at ff_hot (63 mV) and the pair at ss_cold (71 mV). The input P1dB in this setting was -13.2 dBm at tt and -13.7 dBm or higher at every corner. These figures come from the p1db bench with knee -14 and an `op` run at each corner through `signoff sim` on the schematic, with kilna_core's c extraction, at commit 7644044 (doc/failures.md gives the attempts). With the four blocks extracted it is -16.4 dBm at tt and -17.4 dBm at ss_cold, the worst corner (`make signoff` at commit d864d74); the Vds margins at the peaks have not been read again on the extraction.
+The references of these currents sit on vb_tail, which kilna_bias clamps with EN low, so power-down is unchanged. With only the core drawn, at -20 dBm the pair, its sinks and the mirror kept at least 50 mV of Vds over Vdsat at every corner, counting the least instantaneous Vds that the p1db bench prints against Vdsat at the operating point. The tightest were the sinks at ss_hot (58 mV), the mirror's output device at ff_hot (63 mV) and the pair at ss_cold (71 mV). The input P1dB in this setting was -13.2 dBm at tt and -13.7 dBm or higher at every corner. These figures come from the p1db bench with knee -14 and an `op` run at each corner through `signoff sim` on the schematic, with kilna_core's c extraction, at commit 7644044 (doc/failures.md gives the attempts). With the whole layout extracted it is -16.5 dBm at tt and -17.5 dBm at ss_cold, the worst corner (`make signoff` at commit a3410ed); the Vds margins at the peaks have not been read again on an extraction.
 
-The step bench (benches/steps.sp) runs one copy of the amplifier and sets the gain pins with `alter` between four ac runs. Over the band the least step is 5.57 dB at tt and 4.88 dB at ss_hot, the worst corner, and no step departs from 6 dB by more than 0.50 dB at tt. Sdd11 is -9.3 dB or lower and K above 1,100 in the three lower settings at every corner. The noise figure rises as the gain falls, because the second stage's degenerated pair and the follower then count for more. The compression points come from the p1db bench, one continuous tone stepped in 2 dB levels with 300 ns of settling before each measurement. These figures come from `make signoff` at commit d864d74, on the four blocks' extractions.
+The step bench (benches/steps.sp) runs one copy of the amplifier and sets the gain pins with `alter` between four ac runs. Over the band the least step is 5.57 dB at tt and 4.89 dB at ss_hot, the worst corner, and no step departs from 6 dB by more than 0.48 dB at tt. Sdd11 is -9.3 dB or lower and K above 1,100 in the three lower settings at every corner. The noise figure rises as the gain falls, because the second stage's degenerated pair and the follower then count for more. The compression points come from the p1db bench, one continuous tone stepped in 2 dB levels with 300 ns of settling before each measurement. These figures come from `make signoff` at commit a3410ed, on the whole layout's extraction (c).
 
-The common-mode ratio falls with the gain, because the degeneration lowers the differential gain and leaves the common-mode path, through the sources' capacitance and the mirror's phase, as it is. In 00 the half current also lowers the mirror's pole. Ssd21 over Ssc21 at 1 GHz, 30 samples through `signoff sim` of the cmrr bench in every setting at commit 9717227, on the four blocks' extractions: 24.2, 18.2, 13.1 and 8.6 dB at tt (medians) and 20.6, 15.8, 11.4 and 6.6 dB at ss_hot (worst samples), from 11 down to 00. With only the core drawn (`make records` at commit 7644044) they were 27.5, 21.6, 15.6 and 8.0 dB at tt and 23.3, 18.4, 13.4 and 6.2 dB at ss_hot. Before the repair for strong signals 00 read 12.3 dB at tt; doc/failures.md splits the loss. The locked row judges the top setting.
+The common-mode ratio falls with the gain, because the degeneration lowers the differential gain and leaves the common-mode path, through the sources' capacitance and the mirror's phase, as it is. In 00 the half current also lowers the mirror's pole. Ssd21 over Ssc21 at 1 GHz, 30 samples of the cmrr bench in every setting in `make records` at commit 2ac0013, on the whole layout's extraction: 24.4, 18.3, 13.2 and 8.7 dB at tt (medians) and 20.6, 15.8, 11.4 and 6.6 dB at ss_hot (worst samples), from 11 down to 00. With only the core drawn (`make records` at commit 7644044) they were 27.5, 21.6, 15.6 and 8.0 dB at tt and 23.3, 18.4, 13.4 and 6.2 dB at ss_hot. Before the repair for strong signals 00 read 12.3 dB at tt; doc/failures.md splits the loss. The locked row judges the top setting.
 
 ### Stability
 
@@ -175,14 +179,32 @@ Every current source and amplifying device keeps at least 50 mV of Vds over Vdsa
 
 ## Layout
 
-Each of the four blocks is drawn by its own klayout.db script in layout/, which writes build/BLOCK.gds from the kit's layer numbers. The scripts share one small module of drawing functions, layout/draw.py (rectangles, cuts and vias, finger rows, tap rings, met3 and met4 straps, MIM units and the kit's Magic poly resistors, which layout/resistors.tcl draws in batch through the kit's own device procedure). `make layout` draws the four blocks, has `signoff extract layout/extract.toml` write each block's capacitance extraction to build/extracted/, and merges each row's parallel fingers into one instance of m fingers in build/merged/ (layout/merge_fingers.py), the netlist that signoff/kilna.toml simulates. The GDS and the netlists are built, never committed. doc/BLOCK.png is drawn from each GDS by layout/plot.py (`make layout-plots`).
+Each of the four blocks is drawn by its own klayout.db script in layout/, which writes build/BLOCK.gds from the kit's layer numbers. The scripts share one small module of drawing functions, layout/draw.py (rectangles, cuts and vias, finger rows, tap rings, met3 and met4 straps, MIM units and the kit's Magic poly resistors, which layout/resistors.tcl draws in batch through the kit's own device procedure). layout/kilna_split.py places the four blocks and wires the nets between them, and layout/kilna.py draws the product's joins. `make layout` draws all six cells and writes kilna's LEF abstract; `make extract` writes the capacitance extractions to build/extracted/ and merges each row's parallel fingers into one instance of m fingers in build/merged/ (layout/merge_fingers.py). The GDS, LEF and netlists are built, never committed. doc/CELL.png is drawn from each GDS by layout/plot.py (`make layout-plots`).
+
+### Top assembly
+
+![kilna as drawn](doc/kilna.png)
+
+kilna is 416 x 458 um (190,530 um2, signoff's figure kilna.area_um2 in signoff/kilna_top.toml), of which the four blocks take 82,775 um2. The blocks are placed for short, mirrored signal nets, and the rest of the area carries the bias channel and the supply trunks.
+
+| Place | Contents |
+|---|---|
+| Top middle | kilna_core, its origin at the amplifier's origin |
+| Under the core | kilna_diso, centred on the core's axis, so that o1p and o1n leave the core's two sides and reach the coupling capacitors on mirrored met4 paths of the same length (about 100 um each) |
+| Right of kilna_diso | kilna_sf, its coupling capacitor 5 um from kilna_diso's o2 plate, joined on met4 and met3 |
+| Right of the core | the bias channel, one met3 column a net at 2 um pitch (x = 100 to 122 um), with kilna_bias right of it. Each bias line enters its column on met2 from kilna_bias's left edge and leaves on met4 at its user's pin. The lines cross the core only along its lower edge (vb_cmfb, vcm_ref, en_i) and kilna_diso through its free met4 band (vb_diso, vb_tail, G1, G0), away from o1p, o1n and o2 |
+| Left and right edges, bottom | VSS on met4 and VDD on met5, 20 um trunks and rails, 8 um on VDD |
+| Top edge | INP, INN, the feedback plates' pins INP_FB and INN_FB, and the common-mode loop's vcmfb and vcmfb_drive, where kilna draws their joins; EN, IREF, G1 and G0 at the top of the channel |
+| Left edge | VDDCORE beside the VDD trunk, joined to it in kilna |
+
+The core's met1 VSS strap is fed from both ends, on met1 and met2 to the left trunk and to a met4 feed along its lower right that runs to the right trunk. kilna_bias takes its VSS only from that feed, where it leaves the core: every user copies its bias against its own VSS, and the input pair, the most sensitive user, then sits within 2 mV of vb_in's replica. The supply bench (signoff/kilna_rc.toml, an operating point on the whole rc extraction at tt) prints each bias line's difference between its users' sources and its replica's; doc/failures.md ("Noise figure over its limit on the whole rc extraction") gives the attempts that led to this arrangement.
 
 | Block | Size | Area | Its own configuration | Its own rows |
 |---|---|---|---|---|
 | kilna_core | 170.6 x 169.6 um | 28,939 um2 | signoff/kilna_core.toml, rc | Sdd11 into the second stage |
 | kilna_diso | 150.3 x 227.6 um | 34,201 um2 | signoff/kilna_diso.toml, rc | gain into the follower's input in each setting at 1 GHz, the least step and the steps' departure from 6 dB over the band |
 | kilna_sf | 105.1 x 44.6 um | 4,688 um2 | signoff/kilna_sf.toml, rc | gain and output match into 50 ohm |
-| kilna_bias | 134.7 x 108.8 um | 14,657 um2 | signoff/kilna_bias.toml, rc | the tail reference current against IREF |
+| kilna_bias | 137.3 x 108.8 um | 14,947 um2 | signoff/kilna_bias.toml, rc | the tail reference current against IREF |
 
 Each configuration requires zero DRC errors in the kit's KLayout deck and in Magic and an LVS match in netgen, and simulates the block's resistance extraction. Every pin is labelled on metal in the block's top cell. The areas are signoff's figures (CELL.area_um2). Three of kilna_diso's gain windows, drawn from its schematic, are missed on its rc extraction and stand in signoff/pending with their best figures (doc/failures.md, "Gain windows of kilna_diso on its rc extraction").
 
@@ -200,11 +222,11 @@ kilna_bias: the PMOS sources (4 um fingers, l = 1) split over two rows in mirror
 
 ### Straps and current density
 
-The kit gives no electromigration rule for its analog layers. Its digital technology LEF allows 2.8 mA/um on met1 and met2 and 6.8 mA/um on met3 and met4, and a kit maintainer's estimate in a public discussion is about 0.65 mA/um for met1. The densities below are worked by hand from the drawn widths and the schematic's currents at tt (no run measures them); doc/design_review.rst, EM-1, keeps the open item.
+The kit gives no electromigration rule for its analog layers. Its digital technology LEF allows 2.8 mA/um on met1 and met2 and 6.8 mA/um on met3 and met4, and a kit maintainer's estimate in a public discussion is about 0.65 mA/um for met1. The densities below are worked by hand from the drawn widths and the currents at tt (the schematics', and the core's 10.3 mA from the startup bench in `make signoff` at commit a3410ed); no run measures them, and doc/design_review.rst, EM-1, keeps the open item.
 
 | Block | Strap | Current | Density |
 |---|---|---|---|
-| kilna_core | met1 VSS strap under the input NMOS, fed from one end | 9.5 mA | 2.64 mA/um |
+| kilna_core | met1 VSS strap under the input NMOS, fed from both ends by the top | 10.3 mA, half at each end | 1.43 mA/um at each end |
 | kilna_core | o1p and o1n lines, 0.8 um met2 | about 1 mA | 1.2 mA/um |
 | kilna_diso | d1, a1 and a2 lines, 0.8 um met2 | 1.2 mA | 1.5 mA/um |
 | kilna_diso | s1 and s2 lines in the sink band, 0.6 um met2, two columns each | 1.2 mA | at most 2.0 mA/um where one line carries it all, about 1.0 mA/um shared |
@@ -212,9 +234,12 @@ The kit gives no electromigration rule for its analog layers. Its digital techno
 | kilna_diso | mirror's VDD rail, 1 um on met2, met3 and met4, joined to the PMOS band's VDD tie by a 13.8 um plate on the same layers | 2.4 mA | 0.17 mA/um on the plate, at most 1.2 mA/um a layer on the rail |
 | kilna_sf | OUT's line and strap, 3.6 um on met2, met3 and met4 | 3 mA, 6 mA at the peak | 0.83 mA/um, 1.7 mA/um at the peak if one layer carried it all |
 | kilna_sf | VSS and VDD buses, 3.6 um met1 and met2 | 3 mA | 0.83 mA/um |
-| kilna_bias | 1 um met2 supply lines with 5 um met3 and met4 bands | under 0.35 mA | 0.33 mA/um |
+| kilna_bias | 1 um met2 supply lines with 5 um met3 and met4 bands | under 0.4 mA | 0.4 mA/um |
+| top | the core's VSS feeds, 3.6 um met1 with 3.2 um met2, and the right feed's 6 um met4 | 5.2 mA each | 0.76 mA/um on met1 and met2, 0.86 mA/um on met4 |
+| top | VSS trunks and rail, 20 um met4 | at most 16 mA | 0.8 mA/um |
+| top | VDD trunks and rail, 8 um met5 | at most 6 mA (VDDCORE has its own pin) | 0.75 mA/um |
 
-Every strap is under the digital figure. The core's VSS strap and the densest diso lines are over the maintainer's estimate; the top assembly feeds the core's VSS strap from both ends.
+Every strap is under the digital figure. The core's VSS strap and the densest diso lines are over the maintainer's estimate. The top's straps are sized for their DC drop rather than for density: the supply bench reads it (Top assembly, above).
 
 ### kilna_core
 

@@ -154,3 +154,16 @@ With all four blocks on Magic's capacitance extraction, each finger of every row
 Fix: layout/merge_fingers.py writes each block's extraction again with every set of fingers that share gate, bulk, source and drain nets, model, length and finger width as one instance with m fingers (`m` and the kit's `mult`, the sum of their junction areas and perimeters shared evenly). signoff/kilna.toml simulates these netlists (`extracted =`), and signoff checks each against the schematic and Magic's capacitance. The first form wrote a merged row as one instance of the total width with nf fingers. It read 0.1 dB higher in p1db and up to 0.2 dB off in Sdd11, because the kit's nfet and pfet scale their corner threshold shift with the instance's w (a factor 0.035 x 7 / w + 0.965 on the nfet's), so a 120 um instance took a different shift from its 2 um fingers. With m and mult the instance keeps the finger's w, and its mismatch term, which the kit divides by sqrt(l w mult), is that of the fingers' sum.
 
 Checked against Magic's unmerged extraction of the same GDS through `signoff sim`: p1db in setting 00 at tt -16.379 against -16.379 dBm (small-signal gain 4.1865 against 4.1864 dB) and at ss_cold -17.373 against -17.373 dBm (4.9028 against 4.9026 dB); the tran bench's gain at ss_cold 22.688 against 22.688 dB; the common-mode ratio at ss_hot over 30 mismatch samples 20.60 to 21.54 dB (sigma 0.22 dB) against 20.52 to 21.47 dB (sigma 0.21 dB), whose samples differ because the merged netlist draws one mismatch value for each merged instance. On an earlier GDS of kilna_diso the sp bench at tt read within 0.002 dB in Ssd21 and Sdd11 in every setting. A p1db run now takes 26 s against 1,076 s, a tran run 11 s against 310 s, a cmrr sample 1.4 s against 12 s.
+
+## Noise figure over its limit on the whole rc extraction
+With the top first drawn (8 um supply trunks and rails, kilna_bias's VSS band on the right trunk), `signoff run signoff/kilna_rc.toml` read the noise figure at 5.012 dB at ss_hot against at most 5 dB; every block's rc extraction with kilna_split's wire estimates had read 4.997 dB. Cause: the supply network's DC drops. The supply bench (an operating point on the whole rc extraction at tt) put the input pair's sources 3.3 mV above the source of vb_in's replica in kilna_bias, so the pair ran below its design current, and the network's own resistance added noise (VSS, VDD and VDDCORE wiring together about 2% of the output noise at 1.4 GHz in a run with contributions). Each attempt below is one noise run at ss_hot on the whole rc extraction (`signoff sim signoff/kilna_rc.toml noise_rc --corner ss_hot` on a copy of the project).
+- Attempt 1: trunks and rails widened to 20 um and the core's VSS feeds doubled on met2. The core's VSS rose 20.9 mV instead of 29.8 mV at tt, but kilna_bias's VSS fell further, so the pair's sources sat 5.3 mV above the replica: 5.055 dB. Kept, with the next attempts.
+- Attempt 2: the core's VDD band doubled on met2 and tapped from a met5 strap. 5.059 dB, because the met2 strap lay 0.4 um from the PMOS partners' gate line. Reverted.
+- Attempt 3: each input's riser doubled on met5 and the feedback plates' risers widened to 6 um. 5.061 dB. Reverted.
+- Attempt 4: kilna_bias's VSS band also tied to the core's right feed (at 126 um, then at 92 um from the axis). 5.042 and 5.036 dB: the band still carried the core's current to the right trunk.
+- Attempt 5: kilna_bias's VSS taken from the core's right feed alone. The pair's sources sit 1.6 mV above the replica: 4.991 dB, met by 0.009 dB. The second stage's sinks now sit 10.6 mV below their replica, which raises their current by about a tenth (the supply bench's stretch row prints it).
+
+Fix: attempt 5, and the input pair runs at 4.6 mA a side instead of 4.2 mA (XMsource_in 46 fingers instead of 42, 1.5 mW more at tt), which took the noise figure at ss_hot from 4.42 to 4.32 dB on the c extraction and from 4.991 to 4.897 dB on the rc extraction (`signoff sim` of the noise benches on a copy of the project).
+
+## Pad steps on the rc extraction out of memory
+`make records` at commit 2ac0013 ran the pad steps on the whole rc extraction through the noise bench, which takes every device's and wire's noise contribution unless a run sets contributions = 0. On the whole extraction each such run held about 9.5 GB, and with six at once the kernel killed six of the eight (ff_hot at every step, ss_hot at 50 and 100 fF); the sp runs and the noise runs at ss_hot at 0 and 150 fF gave their figures, and doc/records.md lists the six as failures. signoff/kilna_rc.toml's own noise row had already moved to noise_rc with contributions = 0 for this reason (above, "Noise contributions filled the machine on the rc extraction"). Not fixed in this revision: the record's rc steps should take noise_rc with contributions = 0, and have not been run that way.

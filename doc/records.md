@@ -2,22 +2,22 @@
 
 # Recorded runs
 
-Some figures of the datasheet come from runs of their own, outside CI: the third-order intercept and the compression point of every gain setting at tt, the common-mode ratio of every gain setting over mismatch samples at tt and ss_hot, the largest pad and ESD capacitance a pin may add, and the wake-up time with 1 nF input DC blocks. Each runs on the whole amplifier through `signoff sim`, with kilna_core simulated from its Magic extraction and kilna_bias, kilna_diso and kilna_sf from their schematics.
+Some figures of the datasheet come from runs of their own, outside CI: the third-order intercept and the compression point of every gain setting at tt, the common-mode ratio of every gain setting over mismatch samples at tt and ss_hot, the largest pad and ESD capacitance a pin may add, and the wake-up time with 1 nF input DC blocks. Each runs on the whole amplifier through `signoff sim`, simulated from the Magic extraction of the drawn kilna_split (the four blocks and the wiring between them).
 
 ## Running it
 
-You run it with `make records`, which calls records/run.py and rewrites this file whole. It is not part of `make test`. The two-tone bench is in records/kilna_records.toml, which includes signoff/kilna.toml (core extracted with capacitance, "c"). Every other run takes a bench of signoff/kilna.toml, or of signoff/kilna_rc.toml (core extracted with resistance, "rc"), with a deck parameter set through `--at`. records/kilna_records.toml is not in signoff/, so CI never runs the two-tone bench. The script needs build/kilna_core.gds from `make layout`. While you work, `--only` runs some of the sections, and `--samples` and `--cmrr-corner` shorten the common-mode run.
+You run it with `make records`, which calls records/run.py and rewrites this file whole. It is not part of `make test`. The two-tone bench is in records/kilna_records.toml, which includes signoff/kilna.toml (extracted with capacitance, "c", parallel fingers merged). Every other run takes a bench of signoff/kilna.toml, or of signoff/kilna_rc.toml (extracted with resistance, "rc"), with a deck parameter set through `--at`. records/kilna_records.toml is not in signoff/, so CI never runs the two-tone bench. The script needs build/merged/kilna_split.spice from `make extract`, which make records runs first. While you work, `--only` runs some of the sections, and `--samples` and `--cmrr-corner` shorten the common-mode run.
 
-The figures below come from revision 7644044, with no uncommitted changes. The commands ran one after another:
+The figures below come from revision 2ac0013, with no uncommitted changes. The commands ran one after another:
 
 | Command | Wall time |
 |---|---|
-| `signoff sim records/kilna_records.toml iip3 --corner tt -j 8 --out build/records-iip3-tt --at gain=0,1,2,3` | 260 s |
-| `signoff sim records/kilna_records.toml p1db --corner tt -j 8 --out build/records-p1db-tt --at gain=0,1,2,3` | 601 s |
-| `signoff sim records/kilna_records.toml cmrr --corner tt,ss_hot --samples 30 -j 8 --out build/records-cmrr --at gain=0,1,2,3` | 218 s |
-| `signoff sim records/kilna_records.toml sp noise --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 8 --out build/records-pad-c --at cpad=0,50e-15,100e-15,150e-15,200e-15,225e-15,250e-15,275e-15,300e-15,400e-15,600e-15 --at gain=3` | 61 s |
-| `signoff sim signoff/kilna_rc.toml sp noise --corner ff_hot,ss_hot -j 8 --out build/records-pad-rc --at cpad=0,50e-15,100e-15,150e-15,175e-15,200e-15,225e-15,250e-15,275e-15,300e-15 --at gain=3` | 698 s |
-| `signoff sim records/kilna_records.toml startup --corner tt,ss_cold -j 8 --out build/records-wakeup --at cblock=1e-9` | 119 s |
+| `signoff sim records/kilna_records.toml iip3 --corner tt -j 6 --out build/records-iip3-tt --at gain=0,1,2,3` | 146 s |
+| `signoff sim records/kilna_records.toml p1db --corner tt -j 6 --out build/records-p1db-tt --at gain=0,1,2,3` | 234 s |
+| `signoff sim records/kilna_records.toml cmrr --corner tt,ss_hot --samples 30 -j 6 --out build/records-cmrr --at gain=0,1,2,3` | 165 s |
+| `signoff sim records/kilna_records.toml sp noise --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 6 --out build/records-pad-c --at cpad=0,50e-15,100e-15,150e-15,200e-15,225e-15,250e-15,275e-15,300e-15,400e-15,600e-15 --at gain=3` | 48 s |
+| `signoff sim signoff/kilna_rc.toml sp noise --corner ff_hot,ss_hot -j 6 --out build/records-pad-rc --at cpad=0,50e-15,100e-15,150e-15 --at gain=3` | 1643 s |
+| `signoff sim records/kilna_records.toml startup --corner tt,ss_cold -j 6 --out build/records-wakeup --at cblock=1e-9` | 46 s |
 
 ## Third-order intercept
 
@@ -25,38 +25,38 @@ Two tones of equal power at 1.00 and 1.01 GHz drive the whole amplifier from a 1
 
 | Setting | Input a tone (dBm) | Fundamental (dBm) | IM3 at 0.99 GHz (dBm) | IM3 at 1.02 GHz (dBm) | Gain (dB) | IIP3 (dBm) |
 |---|---|---|---|---|---|---|
-| 0 | -27 | -22.39 | -76.42 | -78.03 | 4.60 | 0.01 |
-| 0 | -22 | -17.62 | -57.25 | -57.46 | 4.38 | -2.19 |
-| 0 | -17 | -13.72 | -35.52 | -35.89 | 3.28 | -6.10 |
-| 1 | -33 | -21.91 | -77.59 | -77.71 | 11.09 | -5.16 |
-| 1 | -28 | -17.02 | -62.54 | -62.78 | 10.98 | -5.24 |
-| 1 | -23 | -12.44 | -45.41 | -45.87 | 10.56 | -6.52 |
-| 2 | -39 | -21.89 | -74.40 | -74.41 | 17.11 | -12.74 |
-| 2 | -34 | -17.04 | -59.61 | -59.64 | 16.96 | -12.71 |
-| 2 | -29 | -12.54 | -44.23 | -44.27 | 16.46 | -13.16 |
-| 3 | -45 | -21.87 | -72.73 | -72.72 | 23.13 | -19.58 |
-| 3 | -40 | -17.04 | -58.06 | -58.06 | 22.96 | -19.49 |
-| 3 | -35 | -12.61 | -43.25 | -43.26 | 22.39 | -19.68 |
+| 0 | -27 | -22.77 | -63.63 | -63.75 | 4.23 | -6.57 |
+| 0 | -22 | -18.40 | -46.03 | -46.10 | 3.60 | -8.18 |
+| 0 | -17 | -15.81 | -32.12 | -32.32 | 1.18 | -8.85 |
+| 1 | -33 | -22.49 | -77.14 | -77.33 | 10.51 | -5.68 |
+| 1 | -28 | -17.60 | -62.04 | -62.34 | 10.40 | -5.78 |
+| 1 | -23 | -13.04 | -44.99 | -45.43 | 9.96 | -7.03 |
+| 2 | -39 | -22.55 | -75.75 | -75.76 | 16.45 | -12.40 |
+| 2 | -34 | -17.68 | -61.06 | -61.10 | 16.32 | -12.31 |
+| 2 | -29 | -13.12 | -45.76 | -45.81 | 15.88 | -12.68 |
+| 3 | -45 | -22.56 | -74.01 | -74.00 | 22.44 | -19.28 |
+| 3 | -40 | -17.71 | -59.44 | -59.45 | 22.29 | -19.13 |
+| 3 | -35 | -13.22 | -44.68 | -44.70 | 21.78 | -19.27 |
 
 | Setting | Input span (dBm) | Slope of the fundamental | Slope of the stronger IM3 |
 |---|---|---|---|
-| 0 | -27 to -22 | 0.956 | 3.834 |
-| 0 | -22 to -17 | 0.779 | 4.346 |
-| 1 | -33 to -28 | 0.979 | 3.010 |
-| 1 | -28 to -23 | 0.915 | 3.426 |
-| 2 | -39 to -34 | 0.972 | 2.959 |
-| 2 | -34 to -29 | 0.899 | 3.077 |
-| 3 | -45 to -40 | 0.966 | 2.932 |
-| 3 | -40 to -35 | 0.886 | 2.962 |
+| 0 | -27 to -22 | 0.875 | 3.519 |
+| 0 | -22 to -17 | 0.516 | 2.782 |
+| 1 | -33 to -28 | 0.978 | 3.020 |
+| 1 | -28 to -23 | 0.912 | 3.411 |
+| 2 | -39 to -34 | 0.974 | 2.937 |
+| 2 | -34 to -29 | 0.910 | 3.061 |
+| 3 | -45 to -40 | 0.969 | 2.912 |
+| 3 | -40 to -35 | 0.898 | 2.953 |
 
 The recorded intercepts at tt are these. A product slope near 3 shows a third-order term, and a fundamental slope under 1 shows how far the two tones already compress the gain.
 
 | Setting | IIP3 a tone (dBm) | Spread of the three intercepts (dB) |
 |---|---|---|
-| 0 | -2.2 | 6.11 |
-| 1 | -5.2 | 1.35 |
-| 2 | -12.7 | 0.45 |
-| 3 | -19.5 | 0.19 |
+| 0 | -8.2 | 2.28 |
+| 1 | -5.8 | 1.35 |
+| 2 | -12.3 | 0.38 |
+| 3 | -19.1 | 0.14 |
 
 ## Compression point
 
@@ -64,10 +64,10 @@ benches/p1db.sp steps a 1 GHz tone through the levels around each setting's knee
 
 | Setting | Small-signal gain (dB) | Input 1 dB compression (dBm) | Sinks' least Vds up to the level past compression (mV) |
 |---|---|---|---|
-| 0 | 4.67 | -13.19 | 151 |
-| 1 | 11.11 | -16.77 | 131 |
-| 2 | 17.14 | -23.32 | 273 |
-| 3 | 23.18 | -29.69 | 346 |
+| 0 | 4.38 | -16.49 | 255 |
+| 1 | 10.53 | -16.80 | 139 |
+| 2 | 16.48 | -22.83 | 277 |
+| 3 | 22.48 | -29.29 | 348 |
 
 ## Common-mode ratio in every setting
 
@@ -75,110 +75,98 @@ The cmrr bench prints two ratios at 1 GHz. ratio_db is Ssd21 over Ssc21, the fig
 
 | Setting | Corner | Samples | ratio_db, worst (dB) | ratio_db, median (dB) | voltage_ratio_db, worst (dB) | voltage_ratio_db, median (dB) |
 |---|---|---|---|---|---|---|
-| 0 | tt | 30 | 7.70 (sample 10) | 8.00 | 1.55 (sample 10) | 1.86 |
-| 0 | ss_hot | 30 | 6.21 (sample 17) | 6.48 | 0.04 (sample 17) | 0.31 |
-| 1 | tt | 30 | 15.17 (sample 10) | 15.55 | 9.00 (sample 10) | 9.39 |
-| 1 | ss_hot | 30 | 13.37 (sample 29) | 13.89 | 7.17 (sample 29) | 7.69 |
-| 2 | tt | 30 | 21.07 (sample 10) | 21.56 | 14.86 (sample 10) | 15.36 |
-| 2 | ss_hot | 30 | 18.42 (sample 29) | 19.08 | 12.18 (sample 29) | 12.84 |
-| 3 | tt | 30 | 26.81 (sample 10) | 27.49 | 20.53 (sample 10) | 21.21 |
-| 3 | ss_hot | 30 | 23.28 (sample 10) | 24.00 | 16.97 (sample 10) | 17.70 |
+| 0 | tt | 30 | 8.29 (sample 12) | 8.65 | 2.13 (sample 12) | 2.48 |
+| 0 | ss_hot | 30 | 6.63 (sample 12) | 6.90 | 0.44 (sample 12) | 0.69 |
+| 1 | tt | 30 | 12.99 (sample 16) | 13.20 | 6.78 (sample 16) | 7.01 |
+| 1 | ss_hot | 30 | 11.38 (sample 12) | 11.69 | 5.17 (sample 12) | 5.47 |
+| 2 | tt | 30 | 17.99 (sample 16) | 18.34 | 11.74 (sample 16) | 12.12 |
+| 2 | ss_hot | 30 | 15.79 (sample 16) | 16.15 | 9.51 (sample 16) | 9.89 |
+| 3 | tt | 30 | 23.59 (sample 3) | 24.43 | 17.30 (sample 3) | 18.14 |
+| 3 | ss_hot | 30 | 20.58 (sample 16) | 21.13 | 14.23 (sample 16) | 14.79 |
 
 ## Pad and ESD capacitance
 
-A capacitance from each input pin (INP, INN) to ground and from OUT to ground, the same value on all three pins, is added to the sp and noise benches through their deck parameter cpad, which is zero in every other run, and stepped with `--at` in the highest gain setting. A step holds when every row on Sdd11 and on the noise figure over the band is met at every corner run. Those rows and their limits, as `signoff sim` printed them, are nf (at most 5 dB) and s11 (at most -8 dB) on the c extraction and nf_rc (at most 5 dB) and s11_rc (at most -8 dB) on the rc extraction. The largest capacitance is the largest step up to which every step holds.
+A capacitance from each input pin (INP, INN) to ground and from OUT to ground, the same value on all three pins, is added to the sp and noise benches through their deck parameter cpad, which is zero in every other run, and stepped with `--at` in the highest gain setting. A step holds when every row on Sdd11 and on the noise figure over the band is met at every corner run. Those rows and their limits, as `signoff sim` printed them, are nf (at most 5 dB) and s11 (at most -8 dB) on the c extraction and s11_rc (at most -8 dB) on the rc extraction. The largest capacitance is the largest step up to which every step holds.
 
-The locked rows are judged with the core's capacitance-only extraction ("c"), which runs at every corner here. signoff/kilna_rc.toml holds the same rows on the core's resistance extraction ("rc"), so the steps run on it too, at the corners where each row is worst. With no pad, rc reads Sdd11 +0.20 dB against c at ff_hot and noise figure +0.34 dB at ss_hot.
+The locked rows are judged with the whole amplifier's capacitance-only extraction ("c"), which runs at every corner here. signoff/kilna_rc.toml holds the same rows on its resistance extraction ("rc"), so the steps run on it too, at the corners where each row is worst. With no pad, rc reads Sdd11 +0.19 dB against c at ff_hot and noise figure +0.58 dB at ss_hot.
 
-On the c extraction, at every corner, its rows hold up to **300 fF** a pin.
-On the rc extraction, at ff_hot and ss_hot, its rows hold up to **250 fF** a pin.
+On the c extraction, at every corner, its rows hold up to **275 fF** a pin.
+On the rc extraction, at ff_hot and ss_hot, every step up to the largest run (150 fF) holds its rows.
 
-The recorded limit is therefore **250 fF** a pin, the smaller of the two.
+The recorded limit is at least **150 fF** a pin, because no larger step was run.
 
-### Core extracted with capacitance only (c)
-
-| Pad (fF) | Corner | Sdd11 most (dB) | Noise figure most (dB) | Ssd21 least (dB) | Holds |
-|---|---|---|---|---|---|
-| 0 | tt | -12.59 | 3.19 | 21.87 | yes |
-| 0 | ss_hot | -13.52 | 4.34 | 18.71 | yes |
-| 0 | ss_cold | -11.87 | 2.80 | 22.12 | yes |
-| 0 | ff_hot | -9.29 | 3.57 | 21.11 | yes |
-| 0 | ff_cold | -13.30 | 2.97 | 21.76 | yes |
-| 50 | tt | -12.24 | 3.20 | 21.85 | yes |
-| 50 | ss_hot | -13.18 | 4.36 | 18.70 | yes |
-| 50 | ss_cold | -11.57 | 2.81 | 22.10 | yes |
-| 50 | ff_hot | -9.07 | 3.60 | 21.08 | yes |
-| 50 | ff_cold | -12.89 | 2.97 | 21.74 | yes |
-| 100 | tt | -11.89 | 3.20 | 21.83 | yes |
-| 100 | ss_hot | -12.84 | 4.39 | 18.68 | yes |
-| 100 | ss_cold | -11.27 | 2.81 | 22.08 | yes |
-| 100 | ff_hot | -8.85 | 3.63 | 21.05 | yes |
-| 100 | ff_cold | -12.50 | 2.98 | 21.72 | yes |
-| 150 | tt | -11.56 | 3.21 | 21.80 | yes |
-| 150 | ss_hot | -12.50 | 4.42 | 18.66 | yes |
-| 150 | ss_cold | -10.98 | 2.82 | 22.05 | yes |
-| 150 | ff_hot | -8.63 | 3.66 | 21.01 | yes |
-| 150 | ff_cold | -12.13 | 2.98 | 21.70 | yes |
-| 200 | tt | -11.24 | 3.21 | 21.78 | yes |
-| 200 | ss_hot | -12.17 | 4.45 | 18.64 | yes |
-| 200 | ss_cold | -10.69 | 2.82 | 22.03 | yes |
-| 200 | ff_hot | -8.42 | 3.69 | 20.98 | yes |
-| 200 | ff_cold | -11.77 | 2.99 | 21.67 | yes |
-| 225 | tt | -11.08 | 3.22 | 21.77 | yes |
-| 225 | ss_hot | -12.01 | 4.47 | 18.62 | yes |
-| 225 | ss_cold | -10.55 | 2.83 | 22.01 | yes |
-| 225 | ff_hot | -8.32 | 3.71 | 20.96 | yes |
-| 225 | ff_cold | -11.60 | 2.99 | 21.66 | yes |
-| 250 | tt | -10.93 | 3.22 | 21.75 | yes |
-| 250 | ss_hot | -11.85 | 4.48 | 18.61 | yes |
-| 250 | ss_cold | -10.41 | 2.85 | 22.00 | yes |
-| 250 | ff_hot | -8.22 | 3.72 | 20.94 | yes |
-| 250 | ff_cold | -11.44 | 2.99 | 21.65 | yes |
-| 275 | tt | -10.78 | 3.22 | 21.74 | yes |
-| 275 | ss_hot | -11.69 | 4.50 | 18.60 | yes |
-| 275 | ss_cold | -10.28 | 2.86 | 21.98 | yes |
-| 275 | ff_hot | -8.11 | 3.74 | 20.92 | yes |
-| 275 | ff_cold | -11.27 | 3.00 | 21.63 | yes |
-| 300 | tt | -10.63 | 3.23 | 21.72 | yes |
-| 300 | ss_hot | -11.54 | 4.52 | 18.59 | yes |
-| 300 | ss_cold | -10.14 | 2.87 | 21.97 | yes |
-| 300 | ff_hot | -8.02 | 3.76 | 20.90 | yes |
-| 300 | ff_cold | -11.12 | 3.00 | 21.62 | yes |
-| 400 | tt | -10.06 | 3.29 | 21.66 | yes |
-| 400 | ss_hot | -10.93 | 4.59 | 18.53 | yes |
-| 400 | ss_cold | -9.62 | 2.93 | 21.91 | yes |
-| 400 | ff_hot | -7.63 | 3.83 | 20.82 | **no**, s11 |
-| 400 | ff_cold | -10.51 | 3.01 | 21.56 | yes |
-| 600 | tt | -9.05 | 3.42 | 21.52 | yes |
-| 600 | ss_hot | -9.82 | 4.73 | 18.39 | yes |
-| 600 | ss_cold | -8.67 | 3.05 | 21.76 | yes |
-| 600 | ff_hot | -6.91 | 3.97 | 20.64 | **no**, s11 |
-| 600 | ff_cold | -9.45 | 3.03 | 21.43 | yes |
-
-### Core extracted with resistance (rc)
+### Extracted with capacitance only (c)
 
 | Pad (fF) | Corner | Sdd11 most (dB) | Noise figure most (dB) | Ssd21 least (dB) | Holds |
 |---|---|---|---|---|---|
-| 0 | ff_hot | -9.09 | 3.94 | 20.80 | yes |
-| 0 | ss_hot | -12.39 | 4.67 | 18.45 | yes |
-| 50 | ff_hot | -8.88 | 3.97 | 20.77 | yes |
-| 50 | ss_hot | -12.12 | 4.70 | 18.43 | yes |
-| 100 | ff_hot | -8.68 | 4.00 | 20.74 | yes |
-| 100 | ss_hot | -11.85 | 4.73 | 18.41 | yes |
-| 150 | ff_hot | -8.47 | 4.03 | 20.71 | yes |
-| 150 | ss_hot | -11.57 | 4.76 | 18.39 | yes |
-| 175 | ff_hot | -8.37 | 4.04 | 20.69 | yes |
-| 175 | ss_hot | -11.44 | 4.78 | 18.38 | yes |
-| 200 | ff_hot | -8.27 | 4.06 | 20.68 | yes |
-| 200 | ss_hot | -11.30 | 4.79 | 18.37 | yes |
-| 225 | ff_hot | -8.18 | 4.08 | 20.66 | yes |
-| 225 | ss_hot | -11.17 | 4.81 | 18.36 | yes |
-| 250 | ff_hot | -8.08 | 4.09 | 20.64 | yes |
-| 250 | ss_hot | -11.03 | 4.82 | 18.34 | yes |
-| 275 | ff_hot | -7.98 | 4.11 | 20.62 | **no**, s11_rc |
-| 275 | ss_hot | -10.90 | 4.84 | 18.33 | yes |
-| 300 | ff_hot | -7.89 | 4.13 | 20.60 | **no**, s11_rc |
-| 300 | ss_hot | -10.76 | 4.86 | 18.32 | yes |
+| 0 | tt | -12.49 | 3.14 | 20.97 | yes |
+| 0 | ss_hot | -14.09 | 4.32 | 17.78 | yes |
+| 0 | ss_cold | -12.10 | 2.72 | 21.35 | yes |
+| 0 | ff_hot | -9.23 | 3.62 | 20.17 | yes |
+| 0 | ff_cold | -12.97 | 2.95 | 20.94 | yes |
+| 50 | tt | -12.13 | 3.15 | 20.95 | yes |
+| 50 | ss_hot | -13.69 | 4.35 | 17.77 | yes |
+| 50 | ss_cold | -11.77 | 2.72 | 21.33 | yes |
+| 50 | ff_hot | -9.01 | 3.65 | 20.14 | yes |
+| 50 | ff_cold | -12.58 | 2.96 | 20.92 | yes |
+| 100 | tt | -11.79 | 3.15 | 20.92 | yes |
+| 100 | ss_hot | -13.29 | 4.38 | 17.75 | yes |
+| 100 | ss_cold | -11.45 | 2.73 | 21.30 | yes |
+| 100 | ff_hot | -8.78 | 3.68 | 20.11 | yes |
+| 100 | ff_cold | -12.20 | 2.96 | 20.90 | yes |
+| 150 | tt | -11.45 | 3.16 | 20.89 | yes |
+| 150 | ss_hot | -12.91 | 4.40 | 17.72 | yes |
+| 150 | ss_cold | -11.13 | 2.74 | 21.28 | yes |
+| 150 | ff_hot | -8.57 | 3.71 | 20.07 | yes |
+| 150 | ff_cold | -11.85 | 2.97 | 20.87 | yes |
+| 200 | tt | -11.13 | 3.18 | 20.87 | yes |
+| 200 | ss_hot | -12.54 | 4.43 | 17.70 | yes |
+| 200 | ss_cold | -10.83 | 2.77 | 21.25 | yes |
+| 200 | ff_hot | -8.36 | 3.74 | 20.04 | yes |
+| 200 | ff_cold | -11.51 | 2.97 | 20.85 | yes |
+| 225 | tt | -10.97 | 3.19 | 20.85 | yes |
+| 225 | ss_hot | -12.36 | 4.45 | 17.69 | yes |
+| 225 | ss_cold | -10.68 | 2.78 | 21.23 | yes |
+| 225 | ff_hot | -8.25 | 3.76 | 20.02 | yes |
+| 225 | ff_cold | -11.34 | 2.97 | 20.83 | yes |
+| 250 | tt | -10.82 | 3.21 | 20.84 | yes |
+| 250 | ss_hot | -12.19 | 4.46 | 17.67 | yes |
+| 250 | ss_cold | -10.54 | 2.79 | 21.22 | yes |
+| 250 | ff_hot | -8.15 | 3.77 | 20.00 | yes |
+| 250 | ff_cold | -11.18 | 2.98 | 20.82 | yes |
+| 275 | tt | -10.67 | 3.22 | 20.82 | yes |
+| 275 | ss_hot | -12.01 | 4.48 | 17.66 | yes |
+| 275 | ss_cold | -10.39 | 2.81 | 21.20 | yes |
+| 275 | ff_hot | -8.05 | 3.79 | 19.98 | yes |
+| 275 | ff_cold | -11.03 | 2.98 | 20.81 | yes |
+| 300 | tt | -10.52 | 3.24 | 20.81 | yes |
+| 300 | ss_hot | -11.84 | 4.50 | 17.65 | yes |
+| 300 | ss_cold | -10.25 | 2.82 | 21.19 | yes |
+| 300 | ff_hot | -7.95 | 3.81 | 19.96 | **no**, s11 |
+| 300 | ff_cold | -10.87 | 2.98 | 20.79 | yes |
+| 400 | tt | -9.96 | 3.29 | 20.74 | yes |
+| 400 | ss_hot | -11.19 | 4.56 | 17.59 | yes |
+| 400 | ss_cold | -9.72 | 2.87 | 21.12 | yes |
+| 400 | ff_hot | -7.57 | 3.88 | 19.87 | **no**, s11 |
+| 400 | ff_cold | -10.29 | 2.99 | 20.73 | yes |
+| 600 | tt | -8.95 | 3.42 | 20.59 | yes |
+| 600 | ss_hot | -10.02 | 4.71 | 17.45 | yes |
+| 600 | ss_cold | -8.74 | 2.99 | 20.97 | yes |
+| 600 | ff_hot | -6.86 | 4.02 | 19.68 | **no**, s11 |
+| 600 | ff_cold | -9.26 | 3.01 | 20.59 | yes |
+
+### Extracted with resistance (rc)
+
+| Pad (fF) | Corner | Sdd11 most (dB) | Noise figure most (dB) | Ssd21 least (dB) | Holds |
+|---|---|---|---|---|---|
+| 0 | ff_hot | -9.04 | **missing** | 19.14 | yes |
+| 0 | ss_hot | -13.14 | 4.90 | 16.81 | yes |
+| 50 | ff_hot | -8.83 | **missing** | 19.11 | yes |
+| 50 | ss_hot | -12.81 | **missing** | 16.80 | yes |
+| 100 | ff_hot | -8.62 | **missing** | 19.07 | yes |
+| 100 | ss_hot | -12.49 | **missing** | 16.77 | yes |
+| 150 | ff_hot | -8.42 | **missing** | 19.04 | yes |
+| 150 | ss_hot | -12.16 | 4.98 | 16.75 | yes |
 
 ## Wake-up with 1 nF input DC blocks
 
@@ -186,11 +174,18 @@ The startup bench runs with its deck parameter cblock at 1 nF in place of 50 pF.
 
 | Corner | Source | Settle time (us) | Core current (mA) | Current drift over the last tenth (%) | Settled |
 |---|---|---|---|---|---|
-| tt | grounded, 50 ohm a pin | 43.44 | 9.51 | 0.0014 | yes |
-| tt | floating, 100 ohm | 0.97 | 9.51 | 0.0000 | yes |
-| ss_cold | grounded, 50 ohm a pin | 47.81 | 8.02 | 0.0042 | yes |
-| ss_cold | floating, 100 ohm | 1.16 | 8.02 | 0.0000 | yes |
+| tt | grounded, 50 ohm a pin | 42.10 | 10.34 | 0.0011 | yes |
+| tt | floating, 100 ohm | 0.98 | 10.34 | 0.0000 | yes |
+| ss_cold | grounded, 50 ohm a pin | 46.34 | 9.22 | 0.0032 | yes |
+| ss_cold | floating, 100 ohm | 1.15 | 9.22 | 0.0000 | yes |
 
 ## Failures
 
-Every run gave each of its figures, and every wake-up run ended settled.
+These runs did not give their figures, or did not settle. Each counts as a failure.
+
+- build/records-pad-rc: noise at ff_hot cpad=0 gain=3: ngspice: exit code -9; see build/records-pad-rc/spec/noise/ff_hot_cpad_0.0_gain_3.0/run.log
+- build/records-pad-rc: noise at ff_hot cpad=5e-14 gain=3: ngspice: exit code -9; see build/records-pad-rc/spec/noise/ff_hot_cpad_5e-14_gain_3.0/run.log
+- build/records-pad-rc: noise at ff_hot cpad=1e-13 gain=3: ngspice: exit code -9; see build/records-pad-rc/spec/noise/ff_hot_cpad_1e-13_gain_3.0/run.log
+- build/records-pad-rc: noise at ff_hot cpad=1.5e-13 gain=3: ngspice: exit code -9; see build/records-pad-rc/spec/noise/ff_hot_cpad_1.5e-13_gain_3.0/run.log
+- build/records-pad-rc: noise at ss_hot cpad=5e-14 gain=3: ngspice: exit code -9; see build/records-pad-rc/spec/noise/ss_hot_cpad_5e-14_gain_3.0/run.log
+- build/records-pad-rc: noise at ss_hot cpad=1e-13 gain=3: ngspice: exit code -9; see build/records-pad-rc/spec/noise/ss_hot_cpad_1e-13_gain_3.0/run.log
