@@ -108,7 +108,7 @@ The power-down limit of 10 uA is 0.07% of the enabled current. A radio that enab
 
 The cmrr bench also prints the ratio of voltage gains, vout/(vinp - vinn) over vout/((vinp + vinn)/2), which sits 6.02 dB below the row's S-parameter ratio by the 100 and 25 ohm references alone. No row judges it. In the same run its worst sample is 14.2 dB at ss_hot and 15.5 dB at ff_cold with 85 C and 1.62 V, and its median 18.1 dB at tt.
 
-In that `make signoff` every configuration ends `SIGNOFF PASS` except signoff/kilna_diso.toml, which ends `SIGNOFF OPEN` with only the three gain windows above in signoff/pending, and all eight planted faults are caught (five in signoff/kilna.toml, core_via in signoff/kilna_core.toml and sf_via in signoff/kilna_sf.toml by LVS, and top_via in signoff/kilna_top.toml by LVS, a via dropped from the top script that splits o2 between kilna_diso and kilna_sf). Only `SIGNOFF PASS` means signed off. With `make records` running beside it for most of the time, the configurations took 295 s (kilna), 12 s (kilna_bias), 51 s (kilna_core), 5 s (kilna_dc), 235 s (kilna_diso), 1,193 s (kilna_rc), 25 s (kilna_sf) and 59 s (kilna_top) of wall time, and the longest single run was kilna_rc's noise run at ss_hot, 1,138 s. `make test` prints these lines after each configuration, and .ci/run prints the time of `make -j 8` and of `make test`.
+In that `make signoff` every configuration ends `SIGNOFF PASS` except signoff/kilna_diso.toml, which ends `SIGNOFF OPEN` with only the three gain windows above in signoff/pending, and all eight planted faults are caught (five in signoff/kilna.toml, core_via in signoff/kilna_core.toml and sf_via in signoff/kilna_sf.toml by LVS, and top_via in signoff/kilna_top.toml by LVS, a via dropped from the top script that splits o2 between kilna_diso and kilna_sf). Only `SIGNOFF PASS` means signed off. With `make records` running beside it for most of the time, the configurations took 295 s (kilna), 12 s (kilna_bias), 51 s (kilna_core), 5 s (kilna_dc), 235 s (kilna_diso), 1,193 s (kilna_rc), 25 s (kilna_sf) and 59 s (kilna_top) of wall time, and the longest single run was kilna_rc's noise run at ss_hot, 1,138 s. `make test` prints these lines after each configuration, and .ci/run prints the time of `make -j 8` and of `make test`. The whole .ci/run on a clean clone of commit 67b1cb8, with ../shared beside it and an empty HOME, took 39.3 minutes (2358 s) on 8 cores: `make -j 8` 76 s and `make test` 2219 s, of which signoff/kilna_rc.toml took 1554 s (its noise run at ss_hot alone 1507 s, the longest run and the one that sets CI's time) and signoff/kilna.toml 294 s; every configuration ended as in the `make signoff` above, and all eight faults were caught. This sentence was added after that run, and the commit that adds it changes nothing else.
 
 ## Using the project
 
