@@ -5,6 +5,7 @@ import klayout.db as db
 import draw
 from draw import BUILD, rect, start, via, write
 from kilna_split import LEFT_VDD, TOP
+from lef import ports, schematic
 
 
 def main():
@@ -26,11 +27,12 @@ def main():
     via("met1", "met5", LEFT_VDD[0] + 1.0, 16.1, LEFT_VDD[1], 21.1)
 
     # copy the pins' metal under this level's labels
+    pins = ports(schematic("kilna").read_text(), "kilna")
     places = {}
     for index in draw.layout.layer_indexes():
         info = draw.layout.get_info(index)
         for shape in split.shapes(index).each():
-            if shape.is_text() and shape.text_string in ("VDD", "VSS", "INP", "INN", "OUT", "EN", "IREF", "G1", "G0"):
+            if shape.is_text() and shape.text_string in pins:
                 name = next(key[:-6] for key, value in draw.LAYERS.items()
                             if value == (info.layer, info.datatype) and key.endswith(".label"))
                 x, y = shape.dtext.x, shape.dtext.y

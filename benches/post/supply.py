@@ -25,15 +25,12 @@ def voltages(path):
     except OSError as error:
         raise sweep.SweepError(f"{path}: cannot read it: {error.strerror or error}") from None
     head, _, values = text.partition("Values:")
-    names = re.findall(r"^\s*\d+\s+v\((\S+)\)\s+voltage\s*$", head, re.M)
+    names = re.findall(r"^\s*(\d+)\s+v\((\S+)\)\s+voltage\s*$", head, re.M)
     count = re.search(r"No. Variables:\s*(\d+)", head)
     numbers = values.split()
     if not names or not count or len(numbers) < int(count[1]) + 1:
         raise sweep.SweepError(f"{path}: no operating point in it")
-    found = {}
-    for index, name in re.findall(r"^\s*(\d+)\s+v\((\S+)\)\s+voltage\s*$", head, re.M):
-        found[name.lower()] = float(numbers[int(index) + 1])
-    return found
+    return {name.lower(): float(numbers[int(index) + 1]) for index, name in names}
 
 
 def block(terminals):
@@ -50,12 +47,12 @@ def block(terminals):
 
 
 def transistors(path):
-    """(drain, gate, source, body, model) of every MOS in the flat extraction."""
+    """(drain, gate, source, block) of every MOS in the flat extraction."""
     found = []
     for line in path.read_text().split("\n"):
         words = line.lower().split()
         if len(words) > 5 and words[0].startswith("x") and "fet" in words[5]:
-            found.append((words[1:5], words[5]))
+            found.append((*words[1:4], block(words[1:4])))
     if not found:
         raise sweep.SweepError(f"{path}: no transistor in it")
     return found
@@ -74,16 +71,16 @@ def measure(folder):
     worst = 0.0
     for line, gates in LINES.items():
         replicas, users = [], []
-        for (drain, gate, source, body), model in devices:
+        for drain, gate, source, where in devices:
             net = gate.split("__", 1)[0]
             if net not in (line, *gates) or not (source.startswith("vss") or source.startswith("vdd")):
                 continue
             value = nodes.get(prefix + source)
             if value is None:
                 raise sweep.SweepError(f"supply.raw has no {prefix + source}")
-            if net == line and block([drain, gate, source]) == "bias":
+            if net == line and where == "bias":
                 replicas.append(value)
-            elif net in gates and block([drain, gate, source]) != "bias":
+            elif net in gates and where != "bias":
                 users.append(value)
         print(f"{line}: {len(replicas)} replica fingers at {np.mean(replicas) * 1e3 if replicas else 0:.2f} mV, "
               f"{len(users)} biased fingers at {np.mean(users) * 1e3 if users else 0:.2f} mV", file=sys.stderr)
@@ -99,8 +96,8 @@ def measure(folder):
     # most rise of VSS and fall of VDD at any source, block by block
     for name in ("core", "diso", "sf", "bias"):
         rise, fall = [0.0], [0.0]
-        for (drain, gate, source, body), model in devices:
-            if block([drain, gate, source]) != name:
+        for drain, gate, source, where in devices:
+            if where != name:
                 continue
             value = nodes.get(prefix + source)
             if source.startswith("vss") and value is not None:
